@@ -1,0 +1,20 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect 0 0 82 82
+<< psubdiffcont >>
+rect 24 24 58 58
+<< locali >>
+rect 0 0 82 82
+<< viali >>
+rect 24 24 58 58
+<< metal1 >>
+rect 0 0 82 82
+<< labels >>
+flabel metal1 s 0 0 82 82 0 FreeSans 80 0 0 0 B
+port 1 nsew signal bidirectional
+<< properties >>
+string FIXED_BBOX -20 -20 102 102
+<< end >>

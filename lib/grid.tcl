@@ -1,0 +1,41 @@
+# coordinates are Magic internal units of 0.005 um
+
+namespace eval gontile {
+    variable pitch 208
+    variable track_pitch 130
+    variable track_width 60
+    variable track_start 100
+    variable spine_pitch 140
+    variable spine_width 80
+}
+
+proc gontile::rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc gontile::place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell
+}
+
+# met1 to met2, pad long in y so that narrow stubs can take it
+proc gontile::via12 {x y} {
+    rect metal1 [expr {$x - 26}] [expr {$y - 35}] [expr {$x + 26}] [expr {$y + 35}]
+    rect metal2 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+proc gontile::via23 {x y} {
+    rect metal2 [expr {$x - 39}] [expr {$y - 30}] [expr {$x + 39}] [expr {$y + 30}]
+    rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    rect via2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+}
+
+proc gontile::port_label {name layer x1 y1 x2 y2 index} {
+    box values $x1 $y1 $x2 $y2
+    label $name FreeSans 80 0 0 0 c $layer
+    port make $index
+    port use signal
+    port class bidirectional
+}
