@@ -16,9 +16,12 @@ vsense_p p_out p_force 0
 
 .control
 op
-let ratio_error_pct = 100 * abs(20 * i(vsense_n) / 2u - 1)
+let ratio_shift_n_pct = 100 * (20 * i(vsense_n) / 2u - 1)
+let ratio_shift_p_pct = 100 * (20 * i(vsense_p) / 100n - 1)
+print ratio_shift_n_pct ratio_shift_p_pct
+let ratio_error_pct = abs(ratio_shift_n_pct)
 print ratio_error_pct
-let ratio_error_pct = 100 * abs(20 * i(vsense_p) / 100n - 1)
+let ratio_error_pct = abs(ratio_shift_p_pct)
 print ratio_error_pct
 .endc
 .end
