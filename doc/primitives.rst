@@ -1,0 +1,110 @@
+Primitives
+==========
+
+The primitives of gontile are tiled from a few leaf cells drawn by hand in Magic. A generator is a Tcl proc that runs inside Magic, places the leaves in rows on a common grid, routes them in one fixed scheme and writes the primitive as a Magic layout, a SPICE subcircuit and a LEF abstract.
+
+Grid and leaves
+---------------
+
+All geometry sits on the 0.005 um manufacturing grid, and coordinates in the leaf files and the generators are Magic internal units of 0.005 um. The tap pieces are 1.04 um long, which is the placement pitch. Every device leaf is a whole number of pitches wide, so leaves and tap pieces abut without spacing checks of their own.
+
+A device leaf is one finger with its gate poly vertical, the source on the left, the drain on the right and the gate contact above the channel. Every terminal is a labelled met1 shape. The cell box is the FIXED_BBOX of the drawing.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Leaf", "Device", "Size", "Cell box", "Terminals"
+   "nfet_long", "sky130_fd_pr__nfet_01v8", "W 1 um, L 4 um", "5.20 um by 2.35 um", "D, G, S"
+   "nfet_short", "sky130_fd_pr__nfet_01v8", "W 2 um, L 0.5 um", "2.08 um by 3.40 um", "D, G, S"
+   "pfet_long", "sky130_fd_pr__pfet_01v8, in its own n-well", "W 1 um, L 4 um", "5.20 um by 2.35 um", "D, G, S"
+   "ptap_piece", "p+ substrate tap, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
+   "ntap_piece", "n+ tap in n-well, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
+   "tap_corner", "p+ substrate tap, one contact to met1", "0.41 um by 0.41 um of diffusion", "0.61 um by 0.61 um", "B"
+
+The generators take the model, W and L of each device leaf from a table in lib/leaves.tcl, and the box and terminal positions from the drawing itself.
+
+Rows
+----
+
+A generator builds a primitive from one or more device rows stacked upwards. Each row has a tap row of the well's tap piece at the bottom, the row of abutted device leaves on it, and above them a routing channel with one horizontal met2 track per routed net. A met1 stub runs up from every leaf terminal to the track of its net and joins it through a via. On the left of the rows, one vertical met3 spine per routed net and one for the body B join the tracks of every row through vias, and the met1 of each tap row joins the B spine at its left end. Each port is labelled on met3 at the top of its spine, and the labels are numbered in the order of the SPICE subcircuit. Rows of p-type leaves sit in one n-well drawn over every row.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Routing", "Value"
+   "tap row height", "0.61 um"
+   "first track centre above the leaf row", "0.50 um"
+   "track pitch and width (met2)", "0.65 um and 0.30 um"
+   "spine pitch and width (met3)", "0.70 um and 0.40 um"
+
+Current mirror
+--------------
+
+``gontile::mirror NAME ?option value ...?`` builds a current mirror of one device leaf. The SPICE ports are IN, G (only with split or common gates), OUT1 to OUTk, S and B.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Option", "Default", "Meaning"
+   "-leaf", "none", "device leaf, one of nfet_long, nfet_short and pfet_long"
+   "-leaves", "1", "leaves in parallel per unit"
+   "-units", "none", "unit counts, input first and then each output, for example {20 1}"
+   "-dummies", "1", "dummy leaves at each end of every row, 0 allowed"
+   "-rows", "1", "number of rows, which must divide the number of leaves evenly"
+   "-gates", "diode", "diode, split or common"
+
+With diode gates every gate is on IN. With split gates IN stays a diode and the output gates are brought out on G, so that an output can be driven through a filter. With common gates every gate is brought out on G and IN is a plain drain.
+
+The slots are ordered by gontile::disperse. A branch of n leaves out of T in all places its k-th leaf near position (k + 1/2) T / n, and leaves that want the same position are taken in branch order on the left half of the order and in reverse order on the right half. Every branch then has its centroid in the middle of the order. The order is cut into the rows in turn, and each row gets its dummies at both ends with D, G and S on S. The SPICE subcircuit names the devices XM and the dummies XDUMMY, numbered by slot.
+
+Bad parameters stop the generator with a message that names the proc and the parameter. This happens for a cell name that is missing or not in lower-case words, an unknown option or an option without a value, a leaf that is not a device leaf, a count that is not a positive integer (dummies may be 0), fewer than two unit counts, a gates mode other than the three above, and a row count that does not divide the leaves. A leaf drawing that is missing or has no FIXED_BBOX stops it as well. ``make`` then fails, because build.log lacks the line that reports the cells built.
+
+Device array
+------------
+
+``gontile::mos_array NAME ?option value ...?`` builds one device from many leaves in parallel, with the ports D, G, S and B. It takes -leaf, -leaves, -dummies and -rows with the same meaning and checks as the mirror, and places the dummies at both ends of every row with every terminal on S.
+
+Check views
+-----------
+
+Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. Every check view has the ports D, G, S and B.
+
+Instances
+---------
+
+lib/instances.tcl lists every primitive that the project builds, and the primitives configuration lists the same cells.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Cell", "Generator and parameters", "Ports", "Purpose"
+   "mirror_n_20to1", "mirror, nfet_long, 12 leaves per unit, units {20 1}, 2 dummies, 6 rows, common gates", "IN G OUT1 S B", "first 20:1 stage of the conveyor divider, with every gate driven from G"
+   "mirror_p_20to1", "mirror, pfet_long, 12 leaves per unit, units {20 1}, 2 dummies, 6 rows, diode gates", "IN OUT1 S B", "second 20:1 stage of the conveyor divider"
+   "mirror_n_1to1", "mirror, nfet_long, 2 leaves per unit, units {1 1}, 2 dummies, diode gates", "IN OUT1 S B", "unity copy of a bias current"
+   "mirror_n_bias", "mirror, nfet_long, 1 leaf per unit, units {1 1 3 4}, 2 dummies, diode gates", "IN OUT1 OUT2 OUT3 S B", "reference current copied to three outputs in the ratios 1, 3 and 4"
+   "follower_n", "mos_array, nfet_short, 4 leaves, 1 dummy", "D G S B", "nfet source follower from OUT to node B of the feedback network"
+   "check_LEAF", "see Check views", "D G S B", "each leaf in a cell of its own"
+
+The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).
+
+Views
+-----
+
+``make`` writes three files for every cell into build/lib. NAME.mag is the layout. NAME.spice is written from the parameters and not from the layout, so a geometry fault shows up as an LVS mismatch. NAME.lef is written by Magic's ``lef write`` from the finished layout. The SPICE and LEF files start with a comment that names the generator. The folder views/ holds the committed SPICE and LEF views, and the rebuilt check of ``signoff`` holds them equal to the ones that ``make`` writes.
+
+Characterisation
+----------------
+
+The mirror bench holds the output drain of each divider mirror at the voltage of its input drain and prints the ratio error. On the extracted netlists (``signoff run signoff/primitives.toml``) the error stays below 1e-5 % at all five corners, because every leaf of a mirror is drawn alike and its dummies keep the row ends out of the devices.
+
+Mismatch decides the divider ratio. The bench was run with ``signoff sim signoff/primitives.toml mirror --samples 40`` on the extracted netlists at tt, and its signed figures give the sigma of each ratio below. The estimate scales the single-leaf figures of the architecture (4 % at 100 nA and 5 % at 5 nA) by the square root of 12 leaves, with a factor of the square root of 1.05 for the 20-unit side.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Mirror", "Input current", "Sigma, 40 samples", "Estimate"
+   "mirror_n_20to1", "2 uA", "1.42 %", "1.18 %"
+   "mirror_p_20to1", "100 nA", "1.79 %", "1.48 %"
+   "chain of both", "", "2.28 %", "1.90 %"
+
+The chain stays under the 2.5 % that the baseline row needs, with little margin. A larger unit is the remedy if the CSA's baseline_mc run misses.

@@ -1,0 +1,120 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+SCRIPT = """namespace eval gontile {variable only_procs 1}
+source [file join {%s} lib build.tcl]
+if {[catch {%s} message]} {
+    puts "gontile test failed: $message"
+} else {
+    puts "gontile test built"
+}
+puts "gontile test end"
+quit -noprompt
+"""
+
+# generator call, parameter the message must name
+BAD_CALLS = [
+    ("gontile::mirror bad_units -leaf nfet_long -units {2 0}", "units"),
+    ("gontile::mirror bad_leaves -leaf nfet_long -leaves 0 -units {2 1}", "leaves"),
+    ("gontile::mirror bad_rows -leaf nfet_long -units {2 1} -rows 0", "rows"),
+    ("gontile::mirror bad_dummies -leaf nfet_long -units {2 1} -dummies -1", "dummies"),
+    ("gontile::mirror bad_units -leaf nfet_long -units {-2 1}", "units"),
+    ("gontile::mirror bad_leaves -leaf nfet_long -leaves 1.5 -units {2 1}", "leaves"),
+    ("gontile::mirror bad_units -leaf nfet_long -units {20 x}", "units"),
+    ("gontile::mirror bad_leaf -leaf nfet_huge -units {2 1}", "leaf"),
+    ("gontile::mirror {} -leaf nfet_long -units {2 1}", "name"),
+    ("gontile::mirror bad_rows -leaf nfet_long -units {2 1} -rows 2", "rows"),
+    ("gontile::mos_array bad_leaves -leaf nfet_short -leaves 0", "leaves"),
+    ("gontile::mos_array bad_dummies -leaf nfet_short -leaves 2 -dummies -1", "dummies"),
+    ("gontile::mos_array bad_leaf -leaf nfet_huge -leaves 2", "leaf"),
+    ("gontile::mos_array {} -leaf nfet_short -leaves 2", "name"),
+    ("gontile::mos_array bad_rows -leaf nfet_short -leaves 3 -rows 2", "rows"),
+]
+
+
+def make_copy(folder):
+    for part in ("lib", "leaf"):
+        shutil.copytree(ROOT / part, Path(folder) / part)
+
+
+def run_generator(folder, call):
+    """Run one generator call in magic and return its error message, or None when it built."""
+    script = Path(folder) / "case.tcl"
+    script.write_text(SCRIPT % (folder, call))
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rcfile.is_file():
+        raise FileNotFoundError(f"no Magic start-up file at {rcfile}")
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120,
+    )
+    found = re.search(r"^gontile test (built|failed: (.*?))\ngontile test end$",
+                      result.stdout, re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise AssertionError(f"magic printed no result for {call}:\n{result.stdout}\n{result.stderr}")
+    return found.group(2)
+
+
+def files_under(folder):
+    return [Path(path, name) for path, _, names in os.walk(folder) for name in names]
+
+
+class BadParameters(unittest.TestCase):
+    def test_bad_parameters(self):
+        for call, parameter in BAD_CALLS:
+            with self.subTest(call=call), tempfile.TemporaryDirectory() as folder:
+                make_copy(folder)
+                message = run_generator(folder, call)
+                self.assertIsNotNone(message, "the generator built a cell")
+                self.assertNotIn("\n", message)
+                self.assertRegex(message, rf"\b{parameter}\b")
+                self.assertEqual(files_under(Path(folder) / "build"), [])
+
+
+class SmallViews(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        make_copy(cls.folder.name)
+        cls.messages = [
+            run_generator(cls.folder.name, call) for call in (
+                "gontile::mirror mirror_small -leaf nfet_long -leaves 1 -units {2 1} -dummies 1",
+                "gontile::mos_array array_small -leaf nfet_short -leaves 2 -dummies 1",
+            )
+        ]
+        cls.built = Path(cls.folder.name) / "build" / "lib"
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_built(self):
+        self.assertEqual(self.messages, [None, None])
+        for name in ("mirror_small", "array_small"):
+            for suffix in (".mag", ".spice", ".lef"):
+                self.assertTrue((self.built / (name + suffix)).is_file(), name + suffix)
+
+    def compare_netlist(self, name):
+        built = (self.built / f"{name}.spice").read_text().split("\n")
+        written = (CASES / f"{name}.spice").read_text().split("\n")
+        self.assertTrue(built[0].startswith("*"), built[0])
+        self.assertTrue(written[0].startswith("*"), written[0])
+        self.assertEqual(built[1:], written[1:])
+
+    def test_mirror_netlist(self):
+        self.compare_netlist("mirror_small")
+
+    def test_array_netlist(self):
+        self.compare_netlist("array_small")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,83 @@
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "tests/mirror_calibration.toml"
+FIGURE = re.compile(r"^(ratio_\w+) = (\S+)$")
+
+
+def simulate(nfet_error, pfet_error):
+    """Run the mirror bench on the ideal cells and return the exit code, the output and the figures of run.log."""
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run(
+            ["signoff", "sim", CONFIG, "mirror", "--schematic", "--corner", "tt", "-j", "1",
+             "--out", folder, "-D", f"nfet_error={nfet_error}", "-D", f"pfet_error={pfet_error}"],
+            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+        )
+        log = Path(folder, "spec", "mirror", "tt", "run.log")
+        text = log.read_text() if log.is_file() else ""
+    figures = {}
+    for line in text.splitlines():
+        if "ratio_" not in line:
+            continue
+        found = FIGURE.match(line.strip())
+        if found is None:
+            raise AssertionError(f"unread figure line in run.log: {line}")
+        figures.setdefault(found.group(1), []).append(float(found.group(2)))
+    return result.returncode, result.stdout + result.stderr, figures
+
+
+class MirrorCalibration(unittest.TestCase):
+    def check(self, nfet_error, pfet_error, shifts, errors):
+        code, output, figures = simulate(nfet_error, pfet_error)
+        self.assertEqual(code, 0, output)
+        self.assertEqual(sorted(figures), ["ratio_error_pct", "ratio_shift_n_pct", "ratio_shift_p_pct"], output)
+        self.assertEqual(len(figures["ratio_shift_n_pct"]), 1)
+        self.assertEqual(len(figures["ratio_shift_p_pct"]), 1)
+        self.assertAlmostEqual(figures["ratio_shift_n_pct"][0], shifts[0], delta=0.05)
+        self.assertAlmostEqual(figures["ratio_shift_p_pct"][0], shifts[1], delta=0.05)
+        self.assertEqual(len(figures["ratio_error_pct"]), 2)
+        for value, expected in zip(figures["ratio_error_pct"], errors):
+            self.assertAlmostEqual(value, expected, delta=0.05)
+
+        # the summary line folds the two errors into one value or a range
+        line = re.search(r"^mirror tt: (.*)$", output, re.MULTILINE)
+        self.assertIsNotNone(line, output)
+        summary = re.search(r"\bratio_error_pct=([^,\s]+)", line.group(1))
+        self.assertIsNotNone(summary, output)
+        bounds = [float(part) for part in summary.group(1).split("..")]
+        self.assertAlmostEqual(bounds[0], min(errors), delta=0.05)
+        self.assertAlmostEqual(bounds[-1], max(errors), delta=0.05)
+
+    def check_void(self, nfet_error, pfet_error):
+        code, output, figures = simulate(nfet_error, pfet_error)
+        self.assertNotEqual(code, 0, output)
+        self.assertEqual(figures, {})
+        self.assertNotIn("ratio_error_pct", output)
+
+    def test_high_nfet_low_pfet(self):
+        self.check("plus_two", "minus_two", (2.0, -2.0), (2.0, 2.0))
+
+    def test_low_nfet_high_pfet(self):
+        self.check("minus_two", "plus_two", (-2.0, 2.0), (2.0, 2.0))
+
+    def test_one_percent(self):
+        self.check("plus_one", "plus_one", (1.0, 1.0), (1.0, 1.0))
+
+    def test_unequal_errors(self):
+        self.check("plus_one", "minus_two", (1.0, -2.0), (1.0, 2.0))
+        self.check("minus_two", "plus_one", (-2.0, 1.0), (2.0, 1.0))
+
+    def test_garbled_schematic(self):
+        self.check_void("garbled", "plus_two")
+
+    def test_missing_schematic(self):
+        self.assertFalse((ROOT / "tests/cases/mirror_p_missing.spice").exists())
+        self.check_void("plus_two", "missing")
+
+
+if __name__ == "__main__":
+    unittest.main()
