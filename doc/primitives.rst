@@ -26,15 +26,15 @@ The generators take the model, W and L of each device leaf from a table in lib/l
 Rows
 ----
 
-A generator builds a primitive from one or more device rows stacked upwards. Each row has a tap row of the well's tap piece at the bottom, the row of abutted device leaves on it, and above them a routing channel with one horizontal met2 track per routed net. A met1 stub runs up from every leaf terminal to the track of its net and joins it through a via. On the left of the rows, one vertical met3 spine per routed net and one for the body B join the tracks of every row through vias, and the met1 of each tap row joins the B spine at its left end. Each port is labelled on met3 at the top of its spine, and the labels are numbered in the order of the SPICE subcircuit. Rows of p-type leaves sit in one n-well drawn over every row.
+A generator builds a primitive from one or more device rows of abutted leaves. Rows come in pairs that share one routing channel of horizontal met2 tracks, one track per routed net. The first row of a pair stands upright on a tap row, the channel lies above it, and the second row hangs upside down over the channel with the next tap row on its top, which the following pair stands on. Every device row therefore sits beside a tap row and a channel. A met1 stub runs from every leaf terminal to the track of its net and joins it through a via. On the left of the rows, one vertical met3 spine per routed net and one for the body B join the tracks of every channel through vias, and the met1 of each tap row joins the B spine at its left end. Each port is labelled on met3 at the top of its spine, and the labels are numbered in the order of the SPICE subcircuit. Rows of p-type leaves sit in one n-well drawn over every row.
 
 .. csv-table::
    :header-rows: 1
 
    "Routing", "Value"
    "tap row height", "0.61 um"
-   "first track centre above the leaf row", "0.50 um"
-   "track pitch and width (met2)", "0.65 um and 0.30 um"
+   "first track centre from the leaf row", "0.30 um"
+   "track pitch and width (met2)", "0.50 um and 0.30 um"
    "spine pitch and width (met3)", "0.70 um and 0.40 um"
 
 Current mirror
@@ -78,8 +78,8 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    :header-rows: 1
 
    "Cell", "Generator and parameters", "Ports", "Purpose"
-   "mirror_n_20to1", "mirror, nfet_long, 12 leaves per unit, units {20 1}, 2 dummies, 6 rows, common gates", "IN G OUT1 S B", "first 20:1 stage of the conveyor divider, with every gate driven from G"
-   "mirror_p_20to1", "mirror, pfet_long, 12 leaves per unit, units {20 1}, 2 dummies, 6 rows, diode gates", "IN OUT1 S B", "second 20:1 stage of the conveyor divider"
+   "mirror_n_20to1", "mirror, nfet_long, 12 leaves per unit, units {20 1}, 2 dummies, 12 rows, common gates", "IN G OUT1 S B", "first 20:1 stage of the conveyor divider, with every gate driven from G"
+   "mirror_p_20to1", "mirror, pfet_long, 12 leaves per unit, units {20 1}, 2 dummies, 12 rows, diode gates", "IN OUT1 S B", "second 20:1 stage of the conveyor divider"
    "mirror_n_1to1", "mirror, nfet_long, 2 leaves per unit, units {1 1}, 2 dummies, diode gates", "IN OUT1 S B", "unity copy of a bias current"
    "mirror_n_bias", "mirror, nfet_long, 1 leaf per unit, units {1 1 3 4}, 2 dummies, diode gates", "IN OUT1 OUT2 OUT3 S B", "reference current copied to three outputs in the ratios 1, 3 and 4"
    "follower_n", "mos_array, nfet_short, 4 leaves, 1 dummy", "D G S B", "nfet source follower from OUT to node B of the feedback network"
@@ -97,14 +97,14 @@ Characterisation
 
 The mirror bench holds the output drain of each divider mirror at the voltage of its input drain and prints the ratio error. On the extracted netlists (``signoff run signoff/primitives.toml``) the error stays below 1e-5 % at all five corners, because every leaf of a mirror is drawn alike and its dummies keep the row ends out of the devices.
 
-Mismatch decides the divider ratio. The bench was run with ``signoff sim signoff/primitives.toml mirror --samples 40`` on the extracted netlists at tt, and its signed figures give the sigma of each ratio below. The estimate scales the single-leaf figures of the architecture (4 % at 100 nA and 5 % at 5 nA) by the square root of 12 leaves, with a factor of the square root of 1.05 for the 20-unit side.
+Mismatch decides the divider ratio. The bench was run with ``signoff sim signoff/primitives.toml mirror --samples 200 --corner tt`` on the extracted netlists, and its signed figures give the sigma of each ratio below. The estimate scales the single-leaf figures of the architecture (4 % at 100 nA and 5 % at 5 nA) by the square root of 12 leaves, with a factor of the square root of 1.05 for the 20-unit side.
 
 .. csv-table::
    :header-rows: 1
 
-   "Mirror", "Input current", "Sigma, 40 samples", "Estimate"
-   "mirror_n_20to1", "2 uA", "1.42 %", "1.18 %"
-   "mirror_p_20to1", "100 nA", "1.79 %", "1.48 %"
-   "chain of both", "", "2.28 %", "1.90 %"
+   "Mirror", "Input current", "Sigma, 200 samples", "Estimate"
+   "mirror_n_20to1", "2 uA", "1.52 %", "1.18 %"
+   "mirror_p_20to1", "100 nA", "1.60 %", "1.48 %"
+   "chain of both", "", "2.21 %", "1.90 %"
 
 The chain stays under the 2.5 % that the baseline row needs, with little margin. A larger unit is the remedy if the CSA's baseline_mc run misses.

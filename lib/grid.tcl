@@ -1,10 +1,9 @@
 # coordinates are Magic internal units of 0.005 um
 
 namespace eval gontile {
-    variable pitch 208
-    variable track_pitch 130
+    variable track_pitch 100
     variable track_width 60
-    variable track_start 100
+    variable track_start 60
     variable spine_pitch 140
     variable spine_width 80
 }
@@ -17,6 +16,20 @@ proc gontile::rect {layer x1 y1 x2 y2} {
 proc gontile::place {cell x y} {
     box values $x $y $x $y
     getcell $cell
+}
+
+# upside down with the fixed box kept at x y; Magic flips about the drawn
+# shapes, which need not be centred in the fixed box
+proc gontile::place_flipped {cell x y height} {
+    place $cell $x $y
+    lassign [box values] content_x1 content_y1 content_x2 content_y2
+    upsidedown
+    set shift [expr {2 * $y + $height - $content_y1 - $content_y2}]
+    if {$shift > 0} {
+        move n $shift
+    } elseif {$shift < 0} {
+        move s [expr {-$shift}]
+    }
 }
 
 # met1 to met2, pad long in y so that narrow stubs can take it

@@ -10,8 +10,8 @@ gontile::check_tap_leaf tap_corner nfet_short
 
 # divider of the conveyor current, 20:1 twice; each unit is 12 leaves
 # (48 um2 of gate) to hold a chain under 2.5 % sigma
-gontile::mirror mirror_n_20to1 -leaf nfet_long -leaves 12 -units {20 1} -dummies 2 -rows 6 -gates common
-gontile::mirror mirror_p_20to1 -leaf pfet_long -leaves 12 -units {20 1} -dummies 2 -rows 6 -gates diode
+gontile::mirror mirror_n_20to1 -leaf nfet_long -leaves 12 -units {20 1} -dummies 2 -rows 12 -gates common
+gontile::mirror mirror_p_20to1 -leaf pfet_long -leaves 12 -units {20 1} -dummies 2 -rows 12 -gates diode
 
 gontile::mirror mirror_n_1to1 -leaf nfet_long -leaves 2 -units {1 1} -dummies 2
 gontile::mirror mirror_n_bias -leaf nfet_long -leaves 1 -units {1 1 3 4} -dummies 2

@@ -1,4 +1,4 @@
-# device rows: tap row, leaf row, routing channel, with met3 spines on the left
+# device rows over tap rows and met2 channels, with met3 spines on the left
 
 # rows is a list of rows, each a list of slots {D G S} of net names.
 # nets are the routed nets in track order, body is the tap net.
@@ -20,83 +20,113 @@ proc gontile::device_rows {leaf rows nets body {tap ""} {tap_count 0}} {
     if {$tap eq ""} {
         set tap $tap_piece($well)
     }
-    lassign [dict get [leaf_geometry $tap] bbox] px1 py1 px2 py2
+    set tap_geometry [leaf_geometry $tap]
+    lassign [dict get $tap_geometry bbox] px1 py1 px2 py2
+    lassign [dict get $tap_geometry terminals B] bx1 by1 bx2 by2
     set tap_width [expr {$px2 - $px1}]
-    lassign [dict get [leaf_geometry $tap] terminals B] bx1 by1 bx2 by2
-    set tap_height 122
+    set tap_height [expr {$py2 - $py1}]
 
     set spines [concat $nets [list $body]]
     foreach net $spines {
-        set spine_index [lsearch -exact $spines $net]
-        set spine_x($net) [expr {40 + $spine_index * $spine_pitch}]
-        set spine_low($net) {}
-        set spine_high($net) {}
+        set spine_x($net) [expr {40 + [lsearch -exact $spines $net] * $spine_pitch}]
+        set spine_ends($net) {}
     }
     set x0 [expr {[llength $spines] * $spine_pitch + 60}]
-    set channel [expr {$track_start + [llength $nets] * $track_pitch}]
-    set row_height [expr {$tap_height + $leaf_height + $channel}]
+    set x_end [expr {$x0 + [llength [lindex $rows 0]] * $leaf_width}]
+    set channel [expr {2 * $track_start + ([llength $nets] - 1) * $track_pitch}]
     set half_track [expr {$track_width / 2}]
 
+    # even rows stand upright on a tap row, odd rows hang flipped over the
+    # channel of the row below and carry the next tap row on top
+    set y 0
+    set tap_rows [list $y]
+    incr y $tap_height
     set row_index 0
     foreach row $rows {
-        set y0 [expr {$row_index * $row_height}]
-        set x_end [expr {$x0 + [llength $row] * $leaf_width}]
-
-        # tap row, tied to the body spine at its left end
-        set placed 0
-        for {set x $x0} {$x < $x_end} {incr x $tap_width} {
-            if {$tap_count && $placed == $tap_count} {
-                break
-            }
-            place $tap $x $y0
-            incr placed
+        if {$row_index % 2 == 0} {
+            set flipped 0
+            set y_leaf $y
+            set y_channel [expr {$y + $leaf_height}]
+            incr y [expr {$leaf_height + $channel}]
+        } else {
+            set flipped 1
+            set y_leaf $y
+            incr y $leaf_height
+            lappend tap_rows $y
+            incr y $tap_height
         }
-        set tap_y [expr {$y0 - $py1 + ($by1 + $by2) / 2}]
-        rect metal1 $spine_x($body) [expr {$y0 - $py1 + $by1}] [expr {$x0 - $px1 + $bx2}] [expr {$y0 - $py1 + $by2}]
-        via12 $spine_x($body) $tap_y
-        via23 $spine_x($body) $tap_y
-        lappend spine_low($body) $tap_y
-        lappend spine_high($body) $tap_y
-
-        # tracks
-        set y_channel [expr {$y0 + $tap_height + $leaf_height}]
         foreach net $nets {
             set track_y($net) [expr {$y_channel + $track_start + [lsearch -exact $nets $net] * $track_pitch}]
-            rect metal2 0 [expr {$track_y($net) - $half_track}] $x_end [expr {$track_y($net) + $half_track}]
-            via23 $spine_x($net) $track_y($net)
-            lappend spine_low($net) $track_y($net)
-            lappend spine_high($net) $track_y($net)
+        }
+
+        # tracks, once for the two rows of a channel
+        if {!$flipped} {
+            foreach net $nets {
+                rect metal2 0 [expr {$track_y($net) - $half_track}] $x_end [expr {$track_y($net) + $half_track}]
+                via23 $spine_x($net) $track_y($net)
+                lappend spine_ends($net) $track_y($net)
+            }
         }
 
         # leaves and their stubs
         set x $x0
         foreach slot $row {
-            place $leaf $x [expr {$y0 + $tap_height}]
+            if {$flipped} {
+                place_flipped $leaf $x $y_leaf $leaf_height
+            } else {
+                place $leaf $x $y_leaf
+            }
             set dx [expr {$x - $lx1}]
-            set dy [expr {$y0 + $tap_height - $ly1}]
             foreach terminal {D G S} net $slot {
                 lassign [dict get $terminals $terminal] tx1 ty1 tx2 ty2
                 set center [expr {$dx + ($tx1 + $tx2) / 2}]
-                rect metal1 [expr {$dx + $tx1}] [expr {$dy + $ty1}] [expr {$dx + $tx2}] [expr {$track_y($net) + 35}]
+                if {$flipped} {
+                    set low [expr {$track_y($net) - 35}]
+                    set high [expr {$y_leaf + $ly2 - $ty1}]
+                } else {
+                    set low [expr {$y_leaf - $ly1 + $ty1}]
+                    set high [expr {$track_y($net) + 35}]
+                }
+                rect metal1 [expr {$dx + $tx1}] $low [expr {$dx + $tx2}] $high
                 via12 $center $track_y($net)
             }
             incr x $leaf_width
         }
         incr row_index
     }
+    select clear
+
+    # tap rows, each tied to the body spine at its left end
+    foreach y_tap $tap_rows {
+        set placed 0
+        for {set x $x0} {$x < $x_end} {incr x $tap_width} {
+            if {$tap_count && $placed == $tap_count} {
+                break
+            }
+            place $tap $x $y_tap
+            incr placed
+        }
+        set strap_y [expr {$y_tap - $py1 + ($by1 + $by2) / 2}]
+        rect metal1 $spine_x($body) [expr {$y_tap - $py1 + $by1}] [expr {$x0 - $px1 + $bx2}] [expr {$y_tap - $py1 + $by2}]
+        via12 $spine_x($body) $strap_y
+        via23 $spine_x($body) $strap_y
+        lappend spine_ends($body) $strap_y
+    }
+    select clear
 
     # spines
     foreach net $spines {
-        set low [expr {[tcl::mathfunc::min {*}$spine_low($net)] - 70}]
-        set high [expr {[tcl::mathfunc::max {*}$spine_high($net)] + 70}]
-        rect metal3 [expr {$spine_x($net) - $spine_width / 2}] $low [expr {$spine_x($net) + $spine_width / 2}] $high
-        set spine_box($net) [list [expr {$spine_x($net) - $spine_width / 2}] [expr {$high - 80}] [expr {$spine_x($net) + $spine_width / 2}] $high]
+        set low [expr {[tcl::mathfunc::min {*}$spine_ends($net)] - 70}]
+        set high [expr {[tcl::mathfunc::max {*}$spine_ends($net)] + 70}]
+        set left [expr {$spine_x($net) - $spine_width / 2}]
+        set right [expr {$spine_x($net) + $spine_width / 2}]
+        rect metal3 $left $low $right $high
+        set spine_box($net) [list $left [expr {$high - 80}] $right $high]
     }
 
     # one n-well over the rows of a p-type leaf
     if {$well eq "n"} {
-        set top [expr {($row_index - 1) * $row_height + $tap_height + $leaf_height}]
-        rect nwell [expr {$x0 - 40}] -40 [expr {$x0 + [llength [lindex $rows 0]] * $leaf_width + 40}] $top
+        rect nwell [expr {$x0 - 40}] -40 [expr {$x_end + 40}] $y
     }
     return [array get spine_box]
 }
