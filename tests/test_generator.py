@@ -37,6 +37,8 @@ BAD_CALLS = [
     ("gontile::mos_array bad_leaf -leaf nfet_huge -leaves 2", "leaf"),
     ("gontile::mos_array {} -leaf nfet_short -leaves 2", "name"),
     ("gontile::mos_array bad_rows -leaf nfet_short -leaves 3 -rows 2", "rows"),
+    ("gontile::mirror bad_gates -leaf nfet_long -units {2 1} -gates shared", "gates"),
+    ("gontile::mirror bad_option -leaf nfet_long -units {2 1} -ratio 2", "ratio"),
 ]
 
 
@@ -88,6 +90,8 @@ class SmallViews(unittest.TestCase):
             run_generator(cls.folder.name, call) for call in (
                 "gontile::mirror mirror_small -leaf nfet_long -leaves 1 -units {2 1} -dummies 1",
                 "gontile::mos_array array_small -leaf nfet_short -leaves 2 -dummies 1",
+                "gontile::mirror mirror_split -leaf nfet_long -leaves 1 -units {1 2} -dummies 1 -gates split",
+                "gontile::mirror mirror_common -leaf nfet_long -leaves 1 -units {1 2} -dummies 1 -gates common",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -97,8 +101,8 @@ class SmallViews(unittest.TestCase):
         cls.folder.cleanup()
 
     def test_built(self):
-        self.assertEqual(self.messages, [None, None])
-        for name in ("mirror_small", "array_small"):
+        self.assertEqual(self.messages, [None] * 4)
+        for name in ("mirror_small", "array_small", "mirror_split", "mirror_common"):
             for suffix in (".mag", ".spice", ".lef"):
                 self.assertTrue((self.built / (name + suffix)).is_file(), name + suffix)
 
@@ -114,6 +118,12 @@ class SmallViews(unittest.TestCase):
 
     def test_array_netlist(self):
         self.compare_netlist("array_small")
+
+    def test_split_netlist(self):
+        self.compare_netlist("mirror_split")
+
+    def test_common_netlist(self):
+        self.compare_netlist("mirror_common")
 
 
 if __name__ == "__main__":
