@@ -95,7 +95,17 @@ Views
 Characterisation
 ----------------
 
-The mirror bench holds the output drain of each divider mirror at the voltage of its input drain and prints the ratio error. On the extracted netlists (``signoff run signoff/primitives.toml``) the error stays below 1e-5 % at all five corners, because every leaf of a mirror is drawn alike and its dummies keep the row ends out of the devices.
+The mirror bench holds the output drain of each divider mirror at the voltage of its input drain and prints the ratio error. On the extracted netlists (``signoff run signoff/primitives.toml``) the error stays below 1e-5 % at all five corners, because every leaf of a mirror is drawn alike and its dummies keep the row ends out of the devices. At 1.62 V (``signoff sim signoff/primitives.toml mirror --at vdd=1.62``) the largest error is 7.4e-6 %, at ff_hot.
+
+The bench also runs both mirrors in a chain at the drain voltages of the conveyor. A loop on G holds the drain of the 20-unit nfet side at 0.5 V, the nfet output feeds the pfet diode, and the pfet output is held at 0.93 V, where the CSA input sits. The output drains then sit higher than the input drains (the pfet diode at about 1.08 V at tt), and channel-length modulation raises the chain's current above 1/400 of its input. The figures below come from ``signoff sim signoff/primitives.toml mirror`` on the extracted netlists.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
+   "chain_shift_pct", "7.55", "6.02", "8.29", "6.54", "8.59"
+
+The shift scales the feedback resistor and so shortens the decay time constant by the same fraction. The compensation leg must run its mirrors at the same drain voltages as the signal leg, or the difference of the two shifts flows into IN as a baseline error of Ib/400 times that difference.
 
 Mismatch decides the divider ratio. The bench was run with ``signoff sim signoff/primitives.toml mirror --samples 200 --corner tt`` on the extracted netlists, and its signed figures give the sigma of each ratio below. The estimate scales the single-leaf figures of the architecture (4 % at 100 nA and 5 % at 5 nA) by the square root of 12 leaves, with a factor of the square root of 1.05 for the 20-unit side.
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tests/mirror_calibration.toml"
-FIGURE = re.compile(r"^(ratio_\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+_pct) = (\S+)$")
 
 
 def simulate(nfet_error, pfet_error):
@@ -21,7 +21,7 @@ def simulate(nfet_error, pfet_error):
         text = log.read_text() if log.is_file() else ""
     figures = {}
     for line in text.splitlines():
-        if "ratio_" not in line:
+        if "_pct" not in line:
             continue
         found = FIGURE.match(line.strip())
         if found is None:
@@ -34,7 +34,10 @@ class MirrorCalibration(unittest.TestCase):
     def check(self, nfet_error, pfet_error, shifts, errors):
         code, output, figures = simulate(nfet_error, pfet_error)
         self.assertEqual(code, 0, output)
-        self.assertEqual(sorted(figures), ["ratio_error_pct", "ratio_shift_n_pct", "ratio_shift_p_pct"], output)
+        self.assertEqual(sorted(figures), ["chain_shift_pct", "ratio_error_pct", "ratio_shift_n_pct", "ratio_shift_p_pct"], output)
+        chain = 100 * ((1 + shifts[0] / 100) * (1 + shifts[1] / 100) - 1)
+        self.assertEqual(len(figures["chain_shift_pct"]), 1)
+        self.assertAlmostEqual(figures["chain_shift_pct"][0], chain, delta=0.05)
         self.assertEqual(len(figures["ratio_shift_n_pct"]), 1)
         self.assertEqual(len(figures["ratio_shift_p_pct"]), 1)
         self.assertAlmostEqual(figures["ratio_shift_n_pct"][0], shifts[0], delta=0.05)
