@@ -1,8 +1,8 @@
 # device rows over tap rows and met2 channels, with met3 spines on the left
 
-# rows is a list of rows, each a list of slots {D G S} of net names.
-# nets are the routed nets in track order, body is the tap net.
-# A tap leaf and count can replace the full row of the well's tap piece.
+# rows is a list of rows, each a list of slots {D G S} of net names,
+# nets are the routed nets in track order, body is the tap net
+# a tap leaf and a count can replace the full rows of the well's tap piece
 proc gontile::device_rows {leaf rows nets body {tap ""} {tap_count 0}} {
     variable track_pitch
     variable track_width
