@@ -21,7 +21,7 @@ iin_c vdd c_x 2u
 xcn c_x c_gate c_mid 0 0 mirror_n_20to1
 eloop c_gate 0 c_x x_ref 1000
 xcp c_mid c_out vdd vdd mirror_p_20to1
-vin c_hold 0 0.93
+vhold c_hold 0 0.93
 vsense_c c_out c_hold 0
 
 .control

@@ -94,7 +94,6 @@ proc gontile::device_rows {leaf rows nets body {tap ""} {tap_count 0}} {
         }
         incr row_index
     }
-    select clear
 
     # tap rows, each tied to the body spine at its left end
     foreach y_tap $tap_rows {
