@@ -17,6 +17,7 @@ A device leaf is one finger with its gate poly vertical, the source on the left,
    "nfet_long", "sky130_fd_pr__nfet_01v8", "W 1 um, L 4 um", "5.20 um by 2.35 um", "D, G, S"
    "nfet_short", "sky130_fd_pr__nfet_01v8", "W 2 um, L 0.5 um", "2.08 um by 3.40 um", "D, G, S"
    "pfet_long", "sky130_fd_pr__pfet_01v8, in its own n-well", "W 1 um, L 4 um", "5.20 um by 2.35 um", "D, G, S"
+   "pfet_pair", "sky130_fd_pr__pfet_01v8_lvt, in its own n-well", "W 2 um, L 2 um", "3.12 um by 3.35 um", "D, G, S"
    "ptap_piece", "p+ substrate tap, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
    "ntap_piece", "n+ tap in n-well, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
    "tap_corner", "p+ substrate tap, one contact to met1", "0.41 um by 0.41 um of diffusion", "0.61 um by 0.61 um", "B"
@@ -26,7 +27,9 @@ The generators take the model, W and L of each device leaf from a table in lib/l
 Rows
 ----
 
-A generator builds a primitive from one or more device rows of abutted leaves. Rows come in pairs that share one routing channel of horizontal met2 tracks, one track per routed net. The first row of a pair stands upright on a tap row, the channel lies above it, and the second row hangs upside down over the channel with the next tap row on its top, which the following pair stands on. Every device row therefore sits beside a tap row and a channel. A met1 stub runs from every leaf terminal to the track of its net and joins it through a via. On the left of the rows, one vertical met3 spine per routed net and one for the body B join the tracks of every channel through vias, and the met1 of each tap row joins the B spine at its left end. Each port is labelled on met3 at the top of its spine, and the labels are numbered in the order of the SPICE subcircuit. Rows of p-type leaves sit in one n-well drawn over every row.
+A generator builds a primitive from one or more device rows of abutted leaves. Rows come in pairs that share one routing channel of horizontal met2 tracks, one track per routed net. The first row of a pair stands upright on a tap row, the channel lies above it, and the second row hangs upside down over the channel with the next tap row on its top, which the following pair stands on. Every device row therefore sits beside a tap row and a channel. A met1 stub runs from every leaf terminal to the track of its net and joins it through a via. On the left of the rows, one vertical met3 spine per routed net and one for the body B join the tracks of every channel through vias, and the met1 of each tap row joins the B spine at its left end. Each port is labelled on met3 at the top of its spine, and the labels are numbered in the order of the SPICE subcircuit. Rows of p-type leaves sit in one n-well drawn over every row. Where dummies are tied to the body, the body also gets a track, and its spine joins both the track and the tap rows.
+
+The two rows of a pair share the x positions of their terminals, so the stubs of one column meet in the channel. The lower row's stub must end on a track below the upper row's stub, or the two nets are shorted. Every generator therefore checks each column of each row pair before it draws (gontile::check_channels) and stops with a message that names the rows, the column and the two nets. A mirror of units {1 3} in two rows is refused this way.
 
 .. csv-table::
    :header-rows: 1
@@ -64,6 +67,26 @@ Device array
 
 ``gontile::mos_array NAME ?option value ...?`` builds one device from many leaves in parallel, with the ports D, G, S and B. It takes -leaf, -leaves, -dummies and -rows with the same meaning and checks as the mirror, and places the dummies at both ends of every row with every terminal on S.
 
+Common-centroid pair
+--------------------
+
+``gontile::pair NAME ?option value ...?`` builds a differential pair of one device leaf with its two sides, A and B, in a common-centroid pattern. The SPICE ports are GA, GB, DA, DB, then S with common sources or SA and SB with separate sources, and B for the body. B is the n-well of a p-type leaf and is never joined to a source inside the primitive, so a short between a source and the well tap changes the extracted netlist.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Option", "Default", "Meaning"
+   "-leaf", "pfet_pair", "device leaf"
+   "-units", "2", "leaves on each side"
+   "-pattern", "abba", "abba or cross"
+   "-rows", "1 for abba, 4 for cross", "number of rows"
+   "-sources", "common", "common (port S) or separate (ports SA and SB)"
+   "-dummies", "1", "dummy leaves at each end of every row, 0 allowed"
+
+In the abba pattern every row holds the group A B B A repeated, so each row has both centroids in its middle, and the units must be a multiple of twice the rows. The cross pattern places the sides in quadrants, A then B in the lower two rows of every four and B then A in the upper two. Its rows must be a multiple of 4, because the two rows around one channel must hold the same side in each column (see Rows), and the units a multiple of the rows. The dummies have D, G and S on B, which holds a pfet dummy off with its gate on the well.
+
+A pair of 2 units in the abba pattern with one dummy at each end is one row of six leaves. The bad parameters that stop the generator are those of the mirror, plus a pattern other than abba and cross, a sources mode other than common and separate, a cross with rows that are not a multiple of 4, and units that do not fill the rows of the pattern.
+
 Check views
 -----------
 
@@ -83,6 +106,8 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "mirror_n_1to1", "mirror, nfet_long, 2 leaves per unit, units {1 1}, 2 dummies, diode gates", "IN OUT1 S B", "unity copy of a bias current"
    "mirror_n_bias", "mirror, nfet_long, 1 leaf per unit, units {1 1 3 4}, 2 dummies, diode gates", "IN OUT1 OUT2 OUT3 S B", "reference current copied to three outputs in the ratios 1, 3 and 4"
    "follower_n", "mos_array, nfet_short, 4 leaves, 1 dummy", "D G S B", "nfet source follower from OUT to node B of the feedback network"
+   "pair_p_conveyor", "pair, pfet_pair, 48 units a side, abba in 8 rows, common sources, 1 dummy", "GA GB DA DB S B", "input pair of the conveyor, comparing X with REF"
+   "pair_p_bias", "pair, pfet_pair, 48 units a side, cross in 8 rows, common sources, 1 dummy", "GA GB DA DB S B", "input pair of the bias generator's amplifier, at the pnp emitters"
    "check_LEAF", "see Check views", "D G S B", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).
@@ -118,3 +143,31 @@ Mismatch decides the divider ratio. The bench was run with ``signoff sim signoff
    "chain of both", "", "2.21 %", "1.90 %"
 
 The chain stays under the 2.5 % that the baseline row needs, with little margin. A larger unit is the remedy if the CSA's baseline_mc run misses.
+
+The pair bench runs each pair at 1 uA a side from an ideal 2 uA tail, with both drains held at 0.3 V, the conveyor pair with GA at 0.5 V and the bias pair with GA at 0.65 V. An ideal loop moves GB until the two drain currents are equal, and the bench prints 1000 (V(GB) - V(GA)) as offset_mv for the conveyor pair and offset_bias_mv for the bias pair. This is the source in series with GA that a perfect pair would need. The locked row pair_offset_mc judges offset_mv, and the primitives configuration holds offset_bias_mv to the same 5 mV at three sigma in a row of its own, pair_offset_bias_mc, because a statistic row takes one value a sample.
+
+Without mismatch both offsets stay below 1e-7 mV at all five corners on the extracted netlists. The source-gate voltage moves widely with the corner, which the CSA's tail sources must allow for (``signoff sim signoff/primitives.toml pair --samples 0``).
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
+   "vsg_conveyor_mv (GA at 0.5 V)", "528", "714", "450", "568", "303"
+   "vsg_bias_mv (GA at 0.65 V)", "502", "687", "424", "543", "278"
+   "vsg_conveyor_mv at 1.62 V", "499", "684", "420", "540", "274"
+
+The well sits on VDD and not on the sources, so the body effect raises the source-gate voltage by about 30 mV at 1.8 V against 1.62 V (``--at vdd=1.62``).
+
+Mismatch sets the size. The first trial pairs were run on the schematic with ``signoff sim signoff/primitives.toml pair --schematic --corner tt --samples 200``, and the sigma of the offset fell as one over the square root of the units a side, which puts the sigma of a pair of one unit a side near 7.5 mV (a Pelgrom coefficient near 15 mV um for the difference). The 5 mV row at three sigma then needs at least 20 units a side. A 32-unit trial gave 4.4 and 4.9 mV over the row's 40 samples after extraction, so the instances use 48 units a side.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Units a side", "Sigma, schematic, 200 samples", "Scaled from 8 units"
+   "4", "3.69 mV", "3.75 mV"
+   "8", "2.65 mV", ""
+   "32", "1.25 and 1.17 mV", "1.33 mV"
+   "48", "1.05 and 1.10 mV", "1.08 mV"
+
+On the extracted netlists of the 48-unit pairs, ``signoff run signoff/primitives.toml`` gives 2.99 mV for pair_offset_mc and 4.10 mV for pair_offset_bias_mc over the row's 40 samples, and ``signoff sim signoff/primitives.toml pair --corner tt --samples 200`` gives 3.10 and 3.26 mV. Each pair is 2063 um2.
+

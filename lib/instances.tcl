@@ -1,7 +1,7 @@
 # every primitive instance that the project builds
 
 # leaf check views
-foreach leaf {nfet_long nfet_short pfet_long} {
+foreach leaf {nfet_long nfet_short pfet_long pfet_pair} {
     gontile::check_device_leaf $leaf
 }
 gontile::check_tap_leaf ptap_piece nfet_short
@@ -16,3 +16,7 @@ gontile::mirror mirror_p_20to1 -leaf pfet_long -leaves 12 -units {20 1} -dummies
 gontile::mirror mirror_n_1to1 -leaf nfet_long -leaves 2 -units {1 1} -dummies 2
 gontile::mirror mirror_n_bias -leaf nfet_long -leaves 1 -units {1 1 3 4} -dummies 2
 gontile::mos_array follower_n -leaf nfet_short -leaves 4 -dummies 1
+
+# input pairs of the conveyor and the bias amplifier
+gontile::pair pair_p_conveyor -leaf pfet_pair -units 48 -pattern abba -rows 8 -sources common -dummies 1
+gontile::pair pair_p_bias -leaf pfet_pair -units 48 -pattern cross -rows 8 -sources common -dummies 1

@@ -110,8 +110,10 @@ proc gontile::mirror {name args} {
         [dict get $options -dummies] {S S S} $slot_of]
 
     set ports [concat IN $gate_nets $outputs S B]
+    set nets [concat $branch_nets $gate_nets S]
+    check_channels mirror $rows $nets
     start_cell $name
-    set spine_boxes [device_rows $leaf $rows [concat $branch_nets $gate_nets S] B]
+    set spine_boxes [device_rows $leaf $rows $nets B]
     label_ports $ports $spine_boxes
     write_views $name $ports [devices_of $rows $leaf B] lib/mirror.tcl
 }

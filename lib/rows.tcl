@@ -26,7 +26,11 @@ proc gontile::device_rows {leaf rows nets body {tap ""} {tap_count 0}} {
     set tap_width [expr {$px2 - $px1}]
     set tap_height [expr {$py2 - $py1}]
 
-    set spines [concat $nets [list $body]]
+    # a body that also ties dummies has a track of its own and one spine
+    set spines $nets
+    if {$body ni $nets} {
+        lappend spines $body
+    }
     foreach net $spines {
         set spine_x($net) [expr {40 + [lsearch -exact $spines $net] * $spine_pitch}]
         set spine_ends($net) {}
@@ -128,6 +132,22 @@ proc gontile::device_rows {leaf rows nets body {tap ""} {tap_count 0}} {
         rect nwell [expr {$x0 - 40}] -40 [expr {$x_end + 40}] $y
     }
     return [array get spine_box]
+}
+
+# a flipped row hangs over the channel of the row below, so in each column
+# the lower row's stub must end on a track below the upper row's stub
+proc gontile::check_channels {proc_name rows nets} {
+    for {set lower 0} {$lower + 1 < [llength $rows]} {incr lower 2} {
+        set column 1
+        foreach low_slot [lindex $rows $lower] high_slot [lindex $rows [expr {$lower + 1}]] {
+            foreach low_net $low_slot high_net $high_slot {
+                if {[lsearch -exact $nets $low_net] > [lsearch -exact $nets $high_net]} {
+                    error "$proc_name: rows [expr {$lower + 1}] and [expr {$lower + 2}] would short $low_net and $high_net in column $column"
+                }
+            }
+            incr column
+        }
+    }
 }
 
 proc gontile::label_ports {ports spine_boxes} {

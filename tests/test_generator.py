@@ -39,7 +39,23 @@ BAD_CALLS = [
     ("gontile::mos_array bad_rows -leaf nfet_short -leaves 3 -rows 2", "rows"),
     ("gontile::mirror bad_gates -leaf nfet_long -units {2 1} -gates shared", "gates"),
     ("gontile::mirror bad_option -leaf nfet_long -units {2 1} -ratio 2", "ratio"),
+    ("gontile::mirror bad_rows -leaf nfet_long -units {1 3} -rows 2", "rows"),
+    ("gontile::pair bad_units -units 3", "units"),
+    ("gontile::pair bad_units -units 0", "units"),
+    ("gontile::pair bad_units -units 6 -rows 2", "units"),
+    ("gontile::pair bad_units -units 6 -pattern cross", "units"),
+    ("gontile::pair bad_pattern -units 2 -pattern zigzag", "pattern"),
+    ("gontile::pair bad_rows -units 4 -pattern cross -rows 2", "rows"),
+    ("gontile::pair bad_rows -units 4 -rows 0", "rows"),
+    ("gontile::pair bad_sources -units 2 -sources shared", "sources"),
+    ("gontile::pair bad_leaf -leaf pfet_huge -units 2", "leaf"),
+    ("gontile::pair bad_dummies -units 2 -dummies -1", "dummies"),
+    ("gontile::pair {} -units 2", "name"),
 ]
+
+
+NETLISTS = ("mirror_small", "array_small", "mirror_split", "mirror_common",
+            "pair_small", "pair_separate", "pair_cross")
 
 
 def make_copy(folder):
@@ -92,6 +108,9 @@ class SmallViews(unittest.TestCase):
                 "gontile::mos_array array_small -leaf nfet_short -leaves 2 -dummies 1",
                 "gontile::mirror mirror_split -leaf nfet_long -leaves 1 -units {1 2} -dummies 1 -gates split",
                 "gontile::mirror mirror_common -leaf nfet_long -leaves 1 -units {1 2} -dummies 1 -gates common",
+                "gontile::pair pair_small -leaf pfet_pair -units 2 -pattern abba -sources common -dummies 1",
+                "gontile::pair pair_separate -leaf pfet_pair -units 2 -pattern abba -sources separate -dummies 0",
+                "gontile::pair pair_cross -leaf pfet_pair -units 4 -pattern cross -rows 4 -dummies 1",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -101,8 +120,8 @@ class SmallViews(unittest.TestCase):
         cls.folder.cleanup()
 
     def test_built(self):
-        self.assertEqual(self.messages, [None] * 4)
-        for name in ("mirror_small", "array_small", "mirror_split", "mirror_common"):
+        self.assertEqual(self.messages, [None] * len(NETLISTS))
+        for name in NETLISTS:
             for suffix in (".mag", ".spice", ".lef"):
                 self.assertTrue((self.built / (name + suffix)).is_file(), name + suffix)
 
@@ -124,6 +143,15 @@ class SmallViews(unittest.TestCase):
 
     def test_common_netlist(self):
         self.compare_netlist("mirror_common")
+
+    def test_pair_netlist(self):
+        self.compare_netlist("pair_small")
+
+    def test_separate_netlist(self):
+        self.compare_netlist("pair_separate")
+
+    def test_cross_netlist(self):
+        self.compare_netlist("pair_cross")
 
 
 if __name__ == "__main__":

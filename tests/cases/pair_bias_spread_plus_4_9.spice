@@ -1,0 +1,6 @@
+* ideal bias amplifier pair, balanced with GB 4.9 mV above GA, with a seeded spread of 10 uV
+.subckt pair_p_bias GA GB DA DB S B
+voffset gate GA {4.9m + agauss(0, 10u, 1)}
+ga S DA S gate 20u
+gb S DB S GB 20u
+.ends pair_p_bias
