@@ -10,8 +10,10 @@ vload_ca c_da c_hold 0
 vload_cb c_db c_hold 0
 vhold_c c_hold 0 0.3
 
-* bias amplifier pair, 1 uA a side, inputs near the pnp emitters
-vcm_b b_ga 0 0.65
+* bias amplifier pair, 1 uA a side, GA on the emitter of a pnp at 1 uA
+* so that the input follows Veb over temperature
+iemitter vdd b_ga 1u
+xemitter 0 0 b_ga sky130_fd_pr__pnp_05v5_W0p68L0p68
 itail_b vdd b_s 2u
 xb b_ga b_gb b_da b_db b_s vdd pair_p_bias
 vload_ba b_da b_hold 0
@@ -35,7 +37,10 @@ let vsg_conveyor_mv = 1000 * (v(c_s) - v(c_ga))
 let offset_bias_mv = 1000 * (v(b_gb) - v(b_ga))
 print offset_bias_mv
 let vsg_bias_mv = 1000 * (v(b_s) - v(b_ga))
+let veb_mv = 1000 * v(b_ga)
+let tail_conveyor_mv = 1000 * (v(vdd) - v(c_s))
+let tail_bias_mv = 1000 * (v(vdd) - v(b_s))
 let balance_na = 1e9 * max(abs(i(vload_ca) - i(vload_cb)), abs(i(vload_ba) - i(vload_bb)))
-print vsg_conveyor_mv vsg_bias_mv balance_na
+print vsg_conveyor_mv vsg_bias_mv veb_mv tail_conveyor_mv tail_bias_mv balance_na
 .endc
 .end

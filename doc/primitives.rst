@@ -144,21 +144,24 @@ Mismatch decides the divider ratio. The bench was run with ``signoff sim signoff
 
 The chain stays under the 2.5 % that the baseline row needs, with little margin. A larger unit is the remedy if the CSA's baseline_mc run misses.
 
-The pair bench runs each pair at 1 uA a side from an ideal 2 uA tail, with both drains held at 0.3 V, the conveyor pair with GA at 0.5 V and the bias pair with GA at 0.65 V. An ideal loop moves GB until the two drain currents are equal, and the bench prints 1000 (V(GB) - V(GA)) as offset_mv for the conveyor pair and offset_bias_mv for the bias pair. This is the source in series with GA that a perfect pair would need. The locked row pair_offset_mc judges offset_mv, and the primitives configuration holds offset_bias_mv to the same 5 mV at three sigma in a row of its own, pair_offset_bias_mc, because a statistic row takes one value a sample.
+The pair bench runs each pair at 1 uA a side from an ideal 2 uA tail, with both drains held at 0.3 V. GA of the conveyor pair is held at 0.5 V, and GA of the bias pair sits on the emitter of a kit pnp_05v5 fed with 1 uA, so that its input follows Veb over temperature. An ideal loop moves GB until the two drain currents are equal, and the bench prints 1000 (V(GB) - V(GA)) as offset_mv for the conveyor pair and offset_bias_mv for the bias pair. This is the source in series with GA that a perfect pair would need. The locked row pair_offset_mc judges offset_mv, and the primitives configuration holds offset_bias_mv to the same 5 mV at three sigma in a row of its own, pair_offset_bias_mc, because a statistic row takes one value a sample.
 
-Without mismatch both offsets stay below 1e-7 mV at all five corners on the extracted netlists. The source-gate voltage moves widely with the corner, which the CSA's tail sources must allow for (``signoff sim signoff/primitives.toml pair --samples 0``).
+Without mismatch both offsets stay below 1e-7 mV at all five corners on the extracted netlists. The bench also prints the source-gate voltage of each pair, Veb, and the voltage left for each tail source between VDD and the common source (``signoff sim signoff/primitives.toml pair --samples 0``, and ``--at vdd=1.62`` for the last row).
 
 .. csv-table::
    :header-rows: 1
 
-   "Corner", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
-   "vsg_conveyor_mv (GA at 0.5 V)", "528", "714", "450", "568", "303"
-   "vsg_bias_mv (GA at 0.65 V)", "502", "687", "424", "543", "278"
-   "vsg_conveyor_mv at 1.62 V", "499", "684", "420", "540", "274"
+   "Figure", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
+   "vsg_conveyor_mv", "528", "714", "450", "568", "303"
+   "vsg_bias_mv", "486", "650", "439", "508", "292"
+   "veb_mv", "743", "854", "567", "853", "567"
+   "tail_conveyor_mv", "772", "586", "850", "732", "997"
+   "tail_bias_mv", "571", "296", "794", "439", "942"
+   "tail_bias_mv at 1.62 V", "423", "151", "645", "291", "791"
 
-The well sits on VDD and not on the sources, so the body effect raises the source-gate voltage by about 30 mV at 1.8 V against 1.62 V (``--at vdd=1.62``).
+The bias pair's tail keeps only 296 mV at ss_cold and 151 mV at 1.62 V, because Veb and the pair's source-gate voltage both rise in the cold. The bias generator must size its tail source for that, which design review row P5 carries. The well sits on VDD and not on the sources, so the body effect raises the source-gate voltage by about 30 mV at 1.8 V against 1.62 V.
 
-Mismatch sets the size. The first trial pairs were run on the schematic with ``signoff sim signoff/primitives.toml pair --schematic --corner tt --samples 200``, and the sigma of the offset fell as one over the square root of the units a side, which puts the sigma of a pair of one unit a side near 7.5 mV (a Pelgrom coefficient near 15 mV um for the difference). The 5 mV row at three sigma then needs at least 20 units a side. A 32-unit trial gave 4.4 and 4.9 mV over the row's 40 samples after extraction, so the instances use 48 units a side.
+Mismatch sets the size. The first trial pairs were run on the schematic with ``signoff sim signoff/primitives.toml pair --schematic --corner tt --samples 200``, the bias pair then with GA at a fixed 0.65 V. The sigma of the offset fell as one over the square root of the units a side, which puts the sigma of a pair of one unit a side near 7.5 mV (a Pelgrom coefficient near 15 mV um for the difference). The 5 mV row at three sigma then needs at least 20 units a side. A 32-unit trial gave 4.4 and 4.9 mV over the row's 40 samples after extraction, so the instances use 48 units a side.
 
 .. csv-table::
    :header-rows: 1
@@ -169,5 +172,6 @@ Mismatch sets the size. The first trial pairs were run on the schematic with ``s
    "32", "1.25 and 1.17 mV", "1.33 mV"
    "48", "1.05 and 1.10 mV", "1.08 mV"
 
-On the extracted netlists of the 48-unit pairs, ``signoff run signoff/primitives.toml`` gives 2.99 mV for pair_offset_mc and 4.10 mV for pair_offset_bias_mc over the row's 40 samples, and ``signoff sim signoff/primitives.toml pair --corner tt --samples 200`` gives 3.10 and 3.26 mV. Each pair is 2063 um2.
+On the extracted netlists of the 48-unit pairs with the bench as committed, ``signoff run signoff/primitives.toml`` gives 2.99 mV for pair_offset_mc and 2.99 mV for pair_offset_bias_mc over the row's 40 samples, and ``signoff sim signoff/primitives.toml pair --corner tt --samples 200`` gives 3.10 and 2.79 mV. Each pair is 2063 um2.
 
+The runs model mismatch as a random draw for each device, and every leaf extracts alike, so they cannot tell the abba pattern from the cross or show what the dummies do against gradients. The patterns rest on their geometry alone.
