@@ -1,33 +1,12 @@
 import re
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "tests/mirror_calibration.toml"
-FIGURE = re.compile(r"^(\w+_pct) = (\S+)$")
+from calibration import ROOT, simulate as run_bench
 
 
 def simulate(nfet_error, pfet_error):
-    """Run the mirror bench on the ideal cells and return the exit code, the output and the figures of run.log."""
-    with tempfile.TemporaryDirectory() as folder:
-        result = subprocess.run(
-            ["signoff", "sim", CONFIG, "mirror", "--schematic", "--corner", "tt", "-j", "1",
-             "--out", folder, "-D", f"nfet_error={nfet_error}", "-D", f"pfet_error={pfet_error}"],
-            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
-        )
-        log = Path(folder, "spec", "mirror", "tt", "run.log")
-        text = log.read_text() if log.is_file() else ""
-    figures = {}
-    for line in text.splitlines():
-        if "_pct" not in line:
-            continue
-        found = FIGURE.match(line.strip())
-        if found is None:
-            raise AssertionError(f"unread figure line in run.log: {line}")
-        figures.setdefault(found.group(1), []).append(float(found.group(2)))
-    return result.returncode, result.stdout + result.stderr, figures
+    return run_bench("tests/mirror_calibration.toml", "mirror", "pct",
+                     {"nfet_error": nfet_error, "pfet_error": pfet_error})
 
 
 class MirrorCalibration(unittest.TestCase):

@@ -1,35 +1,15 @@
 import re
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "tests/pair_calibration.toml"
-FIGURE = re.compile(r"^(\w+_mv) = (\S+)$")
+from calibration import ROOT, simulate as run_bench
+
 OFFSETS = ["offset_bias_mv", "offset_mv"]
 
 
 def simulate(conveyor_offset, bias_offset, samples=0):
-    """Run the pair bench on the ideal cells and return the exit code, the output and the figures of run.log."""
-    with tempfile.TemporaryDirectory() as folder:
-        result = subprocess.run(
-            ["signoff", "sim", CONFIG, "pair", "--schematic", "--corner", "tt", "-j", "1",
-             "--samples", str(samples), "--out", folder,
-             "-D", f"conveyor_offset={conveyor_offset}", "-D", f"bias_offset={bias_offset}"],
-            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
-        )
-        log = Path(folder, "spec", "pair", "tt", "run.log")
-        text = log.read_text() if log.is_file() else ""
-    figures = {}
-    for line in text.splitlines():
-        if "_mv" not in line:
-            continue
-        found = FIGURE.match(line.strip())
-        if found is None:
-            raise AssertionError(f"unread figure line in run.log: {line}")
-        figures.setdefault(found.group(1), []).append(float(found.group(2)))
-    return result.returncode, result.stdout + result.stderr, figures
+    return run_bench("tests/pair_calibration.toml", "pair", "mv",
+                     {"conveyor_offset": conveyor_offset, "bias_offset": bias_offset},
+                     ["--samples", str(samples)])
 
 
 class PairCalibration(unittest.TestCase):
