@@ -111,7 +111,6 @@ proc gontile::mirror {name args} {
 
     set ports [concat IN $gate_nets $outputs S B]
     set nets [concat $branch_nets $gate_nets S]
-    check_channels mirror $rows $nets
     start_cell $name
     set spine_boxes [device_rows $leaf $rows $nets B]
     label_ports $ports $spine_boxes

@@ -75,7 +75,6 @@ proc gontile::pair {name args} {
     if {$dummies} {
         lappend nets B
     }
-    check_channels pair $slots $nets
     start_cell $name
     set spine_boxes [device_rows $leaf $slots $nets B]
     label_ports $ports $spine_boxes

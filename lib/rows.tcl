@@ -11,6 +11,7 @@ proc gontile::device_rows {leaf rows nets body {tap ""} {tap_count 0}} {
     variable spine_width
     variable tap_piece
 
+    check_channels [namespace tail [lindex [info level -1] 0]] $rows $nets
     set geometry [leaf_geometry $leaf]
     lassign [dict get $geometry bbox] lx1 ly1 lx2 ly2
     set leaf_width [expr {$lx2 - $lx1}]
