@@ -20,3 +20,9 @@ gontile::mos_array follower_n -leaf nfet_short -leaves 4 -dummies 1
 # input pairs of the conveyor and the bias amplifier
 gontile::pair pair_p_conveyor -leaf pfet_pair -units 48 -pattern abba -rows 8 -sources common -dummies 1
 gontile::pair pair_p_bias -leaf pfet_pair -units 48 -pattern cross -rows 8 -sources common -dummies 1
+
+# feedback capacitor, four used units inside a ring of dummies, and the
+# doubled array of the fault that doubles the feedback unit count
+gontile::mim check_mim_unit -rows 1 -columns 1 -used 1
+gontile::mim mim_1p -rows 4 -columns 4 -used 4
+gontile::mim mim_2p -rows 4 -columns 6 -used 8

@@ -51,11 +51,19 @@ BAD_CALLS = [
     ("gontile::pair bad_leaf -leaf pfet_huge -units 2", "leaf"),
     ("gontile::pair bad_dummies -units 2 -dummies -1", "dummies"),
     ("gontile::pair {} -units 2", "name"),
+    ("gontile::mim bad_used -rows 2 -columns 2 -used 5", "used"),
+    ("gontile::mim bad_used -rows 2 -columns 2 -used 0", "used"),
+    ("gontile::mim bad_rows -rows 0 -columns 2 -used 1", "rows"),
+    ("gontile::mim bad_columns -rows 2 -columns 0 -used 1", "columns"),
+    ("gontile::mim bad_columns -rows 2 -columns x -used 1", "columns"),
+    ("gontile::mim bad_leaf -leaf nfet_long -rows 2 -columns 2 -used 1", "leaf"),
+    ("gontile::mim bad_option -rows 2 -columns 2 -units 1", "units"),
+    ("gontile::mim {} -rows 2 -columns 2 -used 1", "name"),
 ]
 
 
 NETLISTS = ("mirror_small", "array_small", "mirror_split", "mirror_common",
-            "pair_small", "pair_separate", "pair_cross")
+            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row")
 
 
 def make_copy(folder):
@@ -111,6 +119,8 @@ class SmallViews(unittest.TestCase):
                 "gontile::pair pair_small -leaf pfet_pair -units 2 -pattern abba -sources common -dummies 1",
                 "gontile::pair pair_separate -leaf pfet_pair -units 2 -pattern abba -sources separate -dummies 0",
                 "gontile::pair pair_cross -leaf pfet_pair -units 4 -pattern cross -rows 4 -dummies 1",
+                "gontile::mim mim_small -rows 2 -columns 2 -used 1",
+                "gontile::mim mim_row -rows 3 -columns 3 -used 3",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -152,6 +162,12 @@ class SmallViews(unittest.TestCase):
 
     def test_cross_netlist(self):
         self.compare_netlist("pair_cross")
+
+    def test_mim_netlist(self):
+        self.compare_netlist("mim_small")
+
+    def test_mim_centre_netlist(self):
+        self.compare_netlist("mim_row")
 
 
 if __name__ == "__main__":
