@@ -25,7 +25,7 @@ A device leaf is one finger with its gate poly vertical, the source on the left,
 
 The generators take the model, W and L of each device leaf from a table in lib/leaves.tcl, and the box and terminal positions from the drawing itself.
 
-The MiM leaf mim_unit is tiled on its own 13 um pitch and never shares a row with the device leaves. Its bottom plate is met3 over the whole cell box, 1 um wider than the capacitor on every side. The top plate is contacted by a met4 band 1 um wide that runs over the middle of the capacitor from edge to edge, with one long contact area under it. Magic's extraction counts met4 over met3 as wiring capacitance even where the capacitor layer lies between them, which it cannot in silicon, so the band is kept narrow. With a met4 plate over the whole capacitor, the first drawing of the leaf, ``signoff sim signoff/primitives.toml mim`` gave 1.0664 pF for mim_1p, 46 fF more than with the band and 1.6 % over the row's 1.05 pF.
+The MiM leaf mim_unit is tiled on its own 13 um pitch and never shares a row with the device leaves. Its bottom plate is met3 over the whole cell box, 1 um wider than the capacitor on every side. The top plate is contacted by a met4 band 1 um wide that runs over the middle of the capacitor from edge to edge, with one long contact area under it. Magic's extraction counts met4 over met3 as wiring capacitance even where the capacitor layer lies between them, which it cannot in silicon, so the band is kept narrow. With a met4 plate over the whole capacitor, ``signoff sim signoff/primitives.toml mim`` gave 1.0664 pF for mim_1p, 46 fF more than with the band and 1.6 % over the row's 1.05 pF. That first drawing of the leaf was not committed, so the figure cannot be rerun from the history.
 
 Rows
 ----
@@ -93,7 +93,7 @@ A pair of 2 units in the abba pattern with one dummy at each end is one row of s
 MiM capacitor array
 -------------------
 
-``gontile::mim NAME ?option value ...?`` builds an array of mim_unit leaves with ports TOP and BOT. The leaves abut, so their met3 forms one bottom plate under the whole array. The used units are taken from the centre outwards by distance from the middle of the array, nearer rows first on a tie, and the rest are dummies.
+``gontile::mim NAME ?option value ...?`` builds an array of mim_unit leaves with ports TOP and BOT. The leaves abut, so their met3 forms one bottom plate under the whole array. The used units are taken from the centre outwards by distance from the middle of the array, nearer rows first on a tie, and each is taken together with its mirror image through the middle while the count allows. The used units then share the centroid of the array, except for an odd count in an array with no middle unit. The rest are dummies.
 
 .. csv-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ MiM capacitor array
    "-columns", "1", "columns of units"
    "-used", "1", "units between TOP and BOT, at most rows times columns"
 
-Rows come in pairs around a horizontal met4 strap of TOP in the 2 um gap between them. Every used unit runs its band into that strap, and every dummy runs its band the other way into the gap beside the next pair, where a via3 ties it to the bottom plate. A dummy therefore has both plates on BOT and adds nothing between the ports. A vertical met4 spine left of the array joins the straps and ends below the array on a via3 to a met3 pad, where TOP is labelled, clear of the capacitor by more than the 1.34 um that unrelated met3 needs. BOT is labelled on the bottom plate at its lower left corner. The SPICE subcircuit names the used units XC and the dummies XDUMMY, numbered by place in the array row by row from the bottom left, with each dummy's two plates on BOT.
+Rows come in pairs around a horizontal met4 strap of TOP in the 2 um gap between them. Every used unit runs its band into that strap, and every dummy runs its band the other way into the gap beside the next pair, where a via3 ties it to the bottom plate. A dummy therefore has both plates on BOT and adds nothing between the ports. A vertical met4 spine left of the array joins the straps and ends below the array on a via3 of four cuts to a met3 pad, where TOP is labelled, clear of the capacitor by more than the 1.34 um that unrelated met3 needs. BOT is labelled on the bottom plate at its lower left corner. The SPICE subcircuit names the used units XC and the dummies XDUMMY, numbered by place in the array row by row from the bottom left, with each dummy's two plates on BOT.
 
 The bad parameters that stop the generator are a missing or badly formed cell name, an unknown option, a leaf that is not a capacitor leaf, rows, columns or used units that are not a positive integer, and more used units than the array holds.
 
@@ -130,7 +130,7 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "pair_p_conveyor", "pair, pfet_pair, 48 units a side, abba in 8 rows, common sources, 1 dummy", "GA GB DA DB S B", "input pair of the conveyor, comparing X with REF"
    "pair_p_bias", "pair, pfet_pair, 48 units a side, cross in 8 rows, common sources, 1 dummy", "GA GB DA DB S B", "input pair of the bias generator's amplifier, at the pnp emitters"
    "mim_1p", "mim, 4 rows, 4 columns, 4 used", "TOP BOT", "1 pF feedback capacitor Cf, four units inside a ring of twelve dummies"
-   "mim_2p", "mim, 4 rows, 6 columns, 8 used", "TOP BOT", "doubled feedback capacitor of the fault feedback_doubled, eight units inside a ring of dummies"
+   "mim_2p", "mim, 4 rows, 4 columns, 8 used", "TOP BOT", "doubled feedback capacitor of the fault feedback_doubled, on the footprint of mim_1p"
    "check_LEAF", "see Check views", "D G S B, or TOP BOT", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).
@@ -201,20 +201,20 @@ The runs model mismatch as a random draw for each device, and every leaf extract
 
 The MiM bench drives TOP of mim_1p and mim_2p with 1 V of AC at 100 kHz, holds each BOT at ground through its own sense source, and prints the imaginary part of the sense current over 2 pi f as cap_pf for mim_1p and double_cap_pf for mim_2p. Charge from either plate to the substrate returns through ground and not through the sense source, so only the capacitance between the plates is read, wiring included. The locked row mim_cap judges cap_pf at 0.95 to 1.05 pF, and the primitives configuration holds double_cap_pf to 1.90 to 2.10 pF in a row of its own, mim_cap_double.
 
-``signoff run signoff/primitives.toml`` gives 1.0206 pF for mim_1p and 2.0360 pF for mim_2p at all five corners, because the corners keep the capacitors typical. The same bench on the schematic (``signoff sim signoff/primitives.toml mim --schematic``) gives 0.99458 and 1.98916 pF, so the extracted wiring between the plates is 26.0 fF and 46.8 fF. With mismatch (``--samples 40 --corner tt``) the sigma is 0.19 fF on mim_1p. mim_1p is 2894 um2 and mim_2p 4298 um2.
+``signoff run signoff/primitives.toml`` gives 1.0206 pF for mim_1p and 2.0302 pF for mim_2p at all five corners, because the corners keep the capacitors typical. The same bench on the schematic (``signoff sim signoff/primitives.toml mim --schematic``) gives 0.99458 and 1.98916 pF, so the extracted wiring between the plates is 26.0 fF and 41.0 fF. With mismatch (``--samples 40 --corner tt``) the sigma is 0.19 fF on mim_1p. Each array is 2894 um2. In mim_2p the two middle rows are used from edge to edge, so its outer used units have no dummy at their sides.
 
-The hand figure takes the units from the kit's models and the wiring from the met4-to-met3 coefficients of Magic's sky130A extraction rules. The model that the runs use (the kit's combined models) has a unit of 2.00 fF/um2 times (11 + 0.15 um) squared, 248.65 fF. The model of the device library, 2.00 fF/um2 over (11 - 0.025 um) squared plus 0.19 fF/um over its perimeter, gives 249.24 fF. The met4 of TOP lies over the bottom plate in the bands (11 um2 a unit), in the bits of the band stubs outside the straps (0.6 um2 a unit) and in the straps of 0.8 um by 33 um (59 um in mim_2p). It is taken at 84.03 aF/um2, and its edges over met3 at 70.52 aF/um.
+The hand figure takes the units from the kit's models and the wiring from the met4-to-met3 coefficients of Magic's sky130A extraction rules. The model that the runs use (the kit's combined models) has a unit of 2.00 fF/um2 times (11 + 0.15 um) squared, 248.65 fF. The model of the device library, 2.00 fF/um2 over (11 - 0.025 um) squared plus 0.19 fF/um over its perimeter, gives 249.24 fF. The met4 of TOP lies over the bottom plate in the bands (11 um2 a unit), in the bits of the band stubs outside the straps (0.6 um2 a unit) and in the straps of 0.8 um by 33 um (46 um in mim_2p). It is taken at 84.03 aF/um2, and its edges over met3 at 70.52 aF/um.
 
 .. csv-table::
    :header-rows: 1
 
    "Part", "mim_1p", "mim_2p"
    "units, combined model", "994.58 fF", "1989.16 fF"
-   "met4 over met3", "99.2 um2, 8.34 fF", "187.2 um2, 15.73 fF"
-   "met4 edges over met3", "226.4 um, 15.97 fF", "423.2 um, 29.84 fF"
-   "hand total", "1018.9 fF", "2034.7 fF"
-   "extracted", "1020.6 fF", "2036.0 fF"
+   "met4 over met3", "99.2 um2, 8.34 fF", "166.4 um2, 13.98 fF"
+   "met4 edges over met3", "226.4 um, 15.97 fF", "371.2 um, 26.18 fF"
+   "hand total", "1018.9 fF", "2029.3 fF"
+   "extracted", "1020.6 fF", "2030.2 fF"
 
-The hand total falls 0.2 % short of the extracted figure in mim_1p and 0.06 % in mim_2p, and the hand wiring is 7 % and 3 % short of Magic's. Of the 26.0 fF in mim_1p, the bands over the capacitor account for about 9.9 fF (44 um2 and 88 um of edge), which the capacitor layer screens in silicon, so the silicon figure is nearer 1.011 pF.
+The hand total falls 0.2 % short of the extracted figure in mim_1p and 0.04 % in mim_2p, and the hand wiring is 7 % and 2 % short of Magic's. Of the 26.0 fF in mim_1p, the bands over the capacitor account for about 9.9 fF (44 um2 and 88 um of edge), which the capacitor layer screens in silicon, so the silicon figure is nearer 1.011 pF.
 
 The kit moves the MiM density at its capacitor corners. A one-off run of the bench outside CI, with a configuration of its own that sets cap low and cap high at 27 C (``signoff sim`` on the extracted netlists), gave 0.896 pF at cap low and 1.154 pF at cap high for mim_1p, -12.2 % and +13.1 %. mim_cap holds at the five corners of the specification, which keep the capacitors typical. The crossing runs of the CSA carry the spread into the gain row.

@@ -22,7 +22,8 @@ gontile::pair pair_p_conveyor -leaf pfet_pair -units 48 -pattern abba -rows 8 -s
 gontile::pair pair_p_bias -leaf pfet_pair -units 48 -pattern cross -rows 8 -sources common -dummies 1
 
 # feedback capacitor, four used units inside a ring of dummies, and the
-# doubled array of the fault that doubles the feedback unit count
+# doubled array of the fault that doubles the feedback unit count, on the
+# same footprint so that the fault changes nothing around it
 gontile::mim check_mim_unit -rows 1 -columns 1 -used 1
 gontile::mim mim_1p -rows 4 -columns 4 -used 4
-gontile::mim mim_2p -rows 4 -columns 6 -used 8
+gontile::mim mim_2p -rows 4 -columns 4 -used 8

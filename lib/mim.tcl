@@ -7,7 +7,8 @@ namespace eval gontile {
     }
 }
 
-# used units fill outwards from the centre, nearer rows first on a tie
+# used units fill outwards from the centre, nearer rows first on a tie,
+# each taken with its mirror image through the centre while room remains
 proc gontile::mim_used {rows columns used} {
     set places {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -18,8 +19,19 @@ proc gontile::mim_used {rows columns used} {
         }
     }
     set chosen {}
-    foreach place [lrange [lsort -index 0 -integer [lsort -index 1 -integer [lsort -index 2 -integer $places]]] 0 [expr {$used - 1}]] {
-        lappend chosen [lrange $place 3 4]
+    foreach place [lsort -index 0 -integer [lsort -index 1 -integer [lsort -index 2 -integer $places]]] {
+        set here [lrange $place 3 4]
+        if {[llength $chosen] >= $used} {
+            break
+        }
+        if {$here in $chosen} {
+            continue
+        }
+        lappend chosen $here
+        set mirror [list [expr {$rows - 1 - [lindex $here 0]}] [expr {$columns - 1 - [lindex $here 1]}]]
+        if {[llength $chosen] < $used && $mirror ni $chosen} {
+            lappend chosen $mirror
+        }
     }
     return $chosen
 }
@@ -117,7 +129,7 @@ proc gontile::mim {name args} {
     }
     rect metal4 $spine_x1 -400 $spine_x2 $strap_top
     rect metal3 $spine_x1 -400 $spine_x2 -200
-    rect via3 -252 -332 -188 -268
+    rect via3 -292 -372 -148 -228
     port_label TOP metal3 $spine_x1 -400 $spine_x2 -200 1
     port_label BOT metal3 0 0 100 100 2
     write_views $name {TOP BOT} $devices lib/mim.tcl

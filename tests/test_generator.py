@@ -59,11 +59,13 @@ BAD_CALLS = [
     ("gontile::mim bad_leaf -leaf nfet_long -rows 2 -columns 2 -used 1", "leaf"),
     ("gontile::mim bad_option -rows 2 -columns 2 -units 1", "units"),
     ("gontile::mim {} -rows 2 -columns 2 -used 1", "name"),
+    ("gontile::mim bad_used -rows 2 -columns 2 -used 1.5", "used"),
+    ("gontile::mim bad_options -rows 2 -columns", "options"),
 ]
 
 
 NETLISTS = ("mirror_small", "array_small", "mirror_split", "mirror_common",
-            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row")
+            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs")
 
 
 def make_copy(folder):
@@ -121,6 +123,7 @@ class SmallViews(unittest.TestCase):
                 "gontile::pair pair_cross -leaf pfet_pair -units 4 -pattern cross -rows 4 -dummies 1",
                 "gontile::mim mim_small -rows 2 -columns 2 -used 1",
                 "gontile::mim mim_row -rows 3 -columns 3 -used 3",
+                "gontile::mim mim_pairs -rows 5 -columns 3 -used 7",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -168,6 +171,9 @@ class SmallViews(unittest.TestCase):
 
     def test_mim_centre_netlist(self):
         self.compare_netlist("mim_row")
+
+    def test_mim_mirror_netlist(self):
+        self.compare_netlist("mim_pairs")
 
 
 if __name__ == "__main__":

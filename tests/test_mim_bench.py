@@ -34,6 +34,7 @@ class MimCalibration(unittest.TestCase):
 
     def test_plate_to_ground_not_counted(self):
         self.check("1p_grounded", "2p", (1.0, 2.0))
+        self.check("1p", "2p_grounded", (1.0, 2.0))
 
     def test_garbled_schematic(self):
         self.check_void("garbled", "2p")
