@@ -7,6 +7,7 @@ foreach leaf {nfet_long nfet_short pfet_long pfet_pair} {
 gontile::check_tap_leaf ptap_piece nfet_short
 gontile::check_tap_leaf ntap_piece pfet_long
 gontile::check_tap_leaf tap_corner nfet_short
+gontile::mim check_mim_unit -rows 1 -columns 1 -used 1
 
 # divider of the conveyor current, 20:1 twice; each unit is 12 leaves
 # (48 um2 of gate) to hold a chain under 2.5 % sigma
@@ -24,6 +25,5 @@ gontile::pair pair_p_bias -leaf pfet_pair -units 48 -pattern cross -rows 8 -sour
 # feedback capacitor, four used units inside a ring of dummies, and the
 # doubled array of the fault that doubles the feedback unit count, on the
 # same footprint so that the fault changes nothing around it
-gontile::mim check_mim_unit -rows 1 -columns 1 -used 1
 gontile::mim mim_1p -rows 4 -columns 4 -used 4
 gontile::mim mim_2p -rows 4 -columns 4 -used 8

@@ -67,6 +67,8 @@ proc gontile::mim {name args} {
     set ty1 [expr {$ty1 - $ly1}]
     set ty2 [expr {$ty2 - $ly1}]
     set chosen [mim_used $rows $columns $used]
+    set model [dict get $cap_leaf($leaf) model]
+    set size "w=[dict get $cap_leaf($leaf) w] l=[dict get $cap_leaf($leaf) l]"
 
     start_cell $name
     set spine_x1 -320
@@ -82,8 +84,6 @@ proc gontile::mim {name args} {
             set band_x1 [expr {$x + $tx1}]
             set band_x2 [expr {$x + $tx2}]
             set index [expr {$row * $columns + $column}]
-            set model [dict get $cap_leaf($leaf) model]
-            set size "w=[dict get $cap_leaf($leaf) w] l=[dict get $cap_leaf($leaf) l]"
 
             if {[list $row $column] in $chosen} {
                 if {$up} {
