@@ -22,10 +22,14 @@ A device leaf is one finger with its gate poly vertical, the source on the left,
    "ntap_piece", "n+ tap in n-well, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
    "tap_corner", "p+ substrate tap, one contact to met1", "0.41 um by 0.41 um of diffusion", "0.61 um by 0.61 um", "B"
    "mim_unit", "sky130_fd_pr__cap_mim_m3_1", "11 um by 11 um", "13 um by 13 um", "TOP (met4), BOT (met3)"
+   "xres_unit", "sky130_fd_pr__res_xhigh_po_0p69", "0.69 um by 5 um", "1.04 um by 10.16 um", "A (bottom head), B (top head)"
+   "xres_long", "sky130_fd_pr__res_xhigh_po_0p69", "0.69 um by 24 um", "1.04 um by 29.16 um", "A (bottom head), B (top head)"
 
 The generators take the model, W and L of each device leaf from a table in lib/leaves.tcl, and the box and terminal positions from the drawing itself.
 
 The MiM leaf mim_unit is tiled on its own 13 um pitch and never shares a row with the device leaves. Its bottom plate is met3 over the whole cell box, 1 um wider than the capacitor on every side. The top plate is contacted by a met4 band 1 um wide that runs over the middle of the capacitor from edge to edge, with one long contact area under it. Magic's extraction counts met4 over met3 as wiring capacitance even where the capacitor layer lies between them, which it cannot in silicon, so the band is kept narrow. With a met4 plate over the whole capacitor, ``signoff sim signoff/primitives.toml mim`` gave 1.0664 pF for mim_1p, 46 fF more than with the band and 1.6 % over the row's 1.05 pF. That first drawing of the leaf was not committed, so the figure cannot be rerun from the history.
+
+The resistor leaves are one segment each, standing upright in a cell one pitch wide. The heads are the kit's 2.16 um poly contacts, each with a column of contacts to a met1 pad that carries the label. The body between the heads is drawn 0.16 um shorter than the segment's l, because Magic's extraction adds 0.16 um to the drawn body of a res_xhigh_po, so xres_unit extracts as l = 5 and xres_long as l = 24. Each cell box leaves 0.5 um above and below the heads, which keeps the heads 0.6 um from the diffusion of a tap row abutted to the box. xres_long serves the REF divider, which would need about 115 segments of xres_unit.
 
 Rows
 ----
@@ -108,10 +112,32 @@ Rows come in pairs around a horizontal met4 strap of TOP in the 2 um gap between
 
 The bad parameters that stop the generator are a missing or badly formed cell name, an unknown option, a leaf that is not a capacitor leaf, rows, columns or used units that are not a positive integer, and more used units than the array holds.
 
+Resistor string
+---------------
+
+``gontile::res_string NAME ?option value ...?`` builds a string of resistor leaves with ports A, B, one port T1 to Tk for each tap, and SUB, the substrate terminal of the kit's device, which is also the string's p+ tap rows.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Option", "Default", "Meaning"
+   "-leaf", "xres_unit", "resistor leaf"
+   "-series", "1", "places in series from A to B"
+   "-parallel", "1", "segments in parallel at each place"
+   "-dummies", "1", "dummy segments at each end of every row"
+   "-rows", "1", "rows of places, each holding the same number"
+   "-taps", "empty", "places after which a tap is brought out, rising, within 1 to series - 1"
+
+The segments of one place stand side by side, and their bottom heads and top heads are joined by met1 bars. Place s enters at its bottom heads when s is even and at its top heads when it is odd, so neighbouring places share one bar and the string snakes through the row. Rows run left to right and right to left in turn, so a row ends where the next one starts, and a met2 jump over the outer column joins them. A row of p+ tap pieces lies under every row of segments and over the last one, and a met1 strap on the left joins the tap rows. Each dummy ties both heads to the tap rows beside it, so dummies never float.
+
+A, B and each tap are labelled on a met2 pad over a via on the node's bar, or on the jump where a tap falls at a row end. The pad of a shared bar sits on the head away from the row end that a jump crosses, so no jump meets a pad of another net. SUB is labelled on a pad over the strap. The SPICE subcircuit names the segments XR and the dummies XDUMMY, numbered by place row by row from the bottom left, each written bottom head first, and names the inner nodes N1 to N(series - 1) except where a tap takes the node.
+
+The bad parameters that stop the generator are a missing or badly formed cell name, an unknown option, a leaf that is not a resistor leaf, a count that is not a positive integer (dummies may be 0), rows that do not divide the series places or leave fewer than two places in a row, and a tap outside 1 to series - 1, out of order or repeated.
+
 Check views
 -----------
 
-Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. These check views have the ports D, G, S and B. The MiM leaf's check view, check_mim_unit, is a one-unit array with the ports TOP and BOT.
+Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. These check views have the ports D, G, S and B. The MiM leaf's check view, check_mim_unit, is a one-unit array with the ports TOP and BOT. The resistor leaves' check views, check_xres_unit and check_xres_long, are strings of one segment without dummies, with the ports A, B and SUB.
 
 Instances
 ---------
@@ -131,7 +157,12 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "pair_p_bias", "pair, pfet_pair, 48 units a side, cross in 8 rows, common sources, 1 dummy", "GA GB DA DB S B", "input pair of the bias generator's amplifier, at the pnp emitters"
    "mim_1p", "mim, 4 rows, 4 columns, 4 used", "TOP BOT", "1 pF feedback capacitor Cf, four units inside a ring of twelve dummies"
    "mim_2p", "mim, 4 rows, 4 columns, 8 used", "TOP BOT", "doubled feedback capacitor of the fault feedback_doubled, on the footprint of mim_1p"
-   "check_LEAF", "see Check views", "D G S B, or TOP BOT", "each leaf in a cell of its own"
+   "res_50k", "res_string, xres_unit, 3 in series, 1 dummy", "A B SUB", "Rs of the feedback network, 47.08 kOhm"
+   "res_ref", "res_string, xres_long, 24 in series, 1 dummy, 2 rows, tap after 10", "A B T1 SUB", "REF divider of VDD, 1.808 MOhm, T1 at 14/24 of VDD (1.05 V of 1.8 V)"
+   "res_400k", "res_string, xres_unit, 26 in series, 1 dummy, 2 rows", "A B SUB", "Veb/R1 leg of the bias generator, 408.0 kOhm"
+   "res_125k", "res_string, xres_unit, 8 in series, 1 dummy, 2 rows", "A B SUB", "dVbe/R2 leg of the bias generator, 125.5 kOhm"
+   "res_3k", "res_string, xres_unit, 1 place of 5 in parallel, 1 dummy", "A B SUB", "degeneration of the folding sink, 3.139 kOhm"
+   "check_LEAF", "see Check views", "D G S B, TOP BOT, or A B SUB", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).
 
@@ -218,3 +249,35 @@ The hand figure takes the units from the kit's models and the wiring from the me
 The hand total falls 0.2 % short of the extracted figure in mim_1p and 0.04 % in mim_2p, and the hand wiring is 7 % and 2 % short of Magic's. Of the 26.0 fF in mim_1p, the bands over the capacitor account for about 9.9 fF (44 um2 and 88 um of edge), which the capacitor layer screens in silicon, so the silicon figure is nearer 1.011 pF.
 
 The kit moves the MiM density at its capacitor corners. A one-off run of the bench outside CI, with a configuration of its own that sets cap low and cap high at 27 C (``signoff sim`` on the extracted netlists), gave 0.896 pF at cap low and 1.154 pF at cap high for mim_1p, -12.2 % and +13.1 %. mim_cap holds at the five corners of the specification, which keep the capacitors typical. The crossing runs of the CSA carry the spread into the gain row.
+
+The design value of each resistor is the kit model's value at tt and 27 C for the segments used. The model of sky130_fd_pr__res_xhigh_po gives a segment a body of 2000 ohm/sq over an effective length l - 0.0592 um and width w - 0.056 um, and two heads of 188.2 / (w - 0.056 + 1.41) ohm each. The body's temperature coefficients are -2.47e-3/K and 2.7e-6/K2 and the heads' -4.3e-4/K and -1.3e-5/K2, both from 25 C.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Segment of xres_unit (w 0.69 um, l 5 um)", "Value"
+   "body at 25 C, 2000 x 4.9408 / 0.634", "15586.1 ohm"
+   "two heads at 25 C, 2 x 188.2 / 2.044", "184.1 ohm"
+   "body at 27 C, factor 0.995071", "15509.3 ohm"
+   "two heads at 27 C, factor 0.999088", "184.0 ohm"
+   "segment at 27 C", "15693.3 ohm"
+
+The same sum for xres_long (l 24 um) gives 75334.7 ohm, and the design values of the instances follow from the counts (table of Instances). The res bench on the schematic (``signoff sim signoff/primitives.toml res --schematic``) reads res_3k, five segments in parallel, 0.490 % above its design value, which puts one simulated segment at 15770 ohm, 0.49 % above the hand figure. The difference is the body's temperature coefficient, which ngspice does not apply to a resistor whose value depends on node voltages, as the kit's body does (the kit's issue "ngspice does not apply tc1, tc2 to resistors with equation for r"). The simulated segment is therefore the model's 25 C value at every temperature, 15770.3 ohm by the table above.
+
+The res bench holds 10 mV across each string with B and SUB at ground, reads the current through a sense source on B, and prints the signed shift of each string from its design value and then error_pct, its magnitude, once for each string in the order res_50k, res_ref, res_400k, res_125k, res_3k. The locked row res_value judges every error_pct at tt. A second res_ref across the supply gives ref_tap_fraction, the voltage of T1 over VDD.
+
+``signoff run signoff/primitives.toml`` gives the figures below after extraction at tt. Wire resistance is not extracted (the primitives use capacitance extraction only), and the met1 bars and jumps add milliohms to strings of kilohms.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Cell", "Design value", "Shift after extraction", "Area"
+   "res_50k", "47079.8 ohm", "+0.489 %", "66.6 um2"
+   "res_ref", "1808033.8 ohm", "+0.494 %", "914.1 um2"
+   "res_400k", "408025.1 ohm", "+0.489 %", "360.2 um2"
+   "res_125k", "125546.2 ohm", "+0.489 %", "152.4 um2"
+   "res_3k", "3138.65 ohm", "+0.489 %", "90.4 um2"
+
+The worst error_pct is 0.494 %, on res_ref, whose long segments have a smaller share of head. ref_tap_fraction is 0.58345 at 1.8 V against 14/24 = 0.58333, because the kit's substrate voltage coefficient lowers the segments nearer VDD a little.
+
+Over temperature the simulated strings stay 0.46 to 0.49 % above their design values at -40 C and 0.29 to 0.45 % above at 125 C (``signoff sim`` with ``--at temp=-40,125`` in a one-off configuration outside CI), where the model's own coefficients would move a segment of xres_unit by +17.5 % and -21.6 %. The same one-off configuration gave -14.6 % at the kit's low resistor corner and +15.5 % at its high corner. res_value is specified at tt and 27 C only.

@@ -8,6 +8,8 @@ gontile::check_tap_leaf ptap_piece nfet_short
 gontile::check_tap_leaf ntap_piece pfet_long
 gontile::check_tap_leaf tap_corner nfet_short
 gontile::mim check_mim_unit -rows 1 -columns 1 -used 1
+gontile::res_string check_xres_unit -leaf xres_unit -series 1 -dummies 0
+gontile::res_string check_xres_long -leaf xres_long -series 1 -dummies 0
 
 # divider of the conveyor current, 20:1 twice; each unit is 12 leaves
 # (48 um2 of gate) to hold a chain under 2.5 % sigma
@@ -27,3 +29,12 @@ gontile::pair pair_p_bias -leaf pfet_pair -units 48 -pattern cross -rows 8 -sour
 # same footprint so that the fault changes nothing around it
 gontile::mim mim_1p -rows 4 -columns 4 -used 4
 gontile::mim mim_2p -rows 4 -columns 4 -used 8
+
+# poly resistors, with the kit model's value at tt and 27 C; Rs of the
+# feedback, the REF divider with its tap at 14/24 of VDD (1.05 V of 1.8 V),
+# the Veb/R1 and dVbe/R2 legs of the bias generator and the sink degeneration
+gontile::res_string res_50k -leaf xres_unit -series 3 -dummies 1
+gontile::res_string res_ref -leaf xres_long -series 24 -dummies 1 -rows 2 -taps 10
+gontile::res_string res_400k -leaf xres_unit -series 26 -dummies 1 -rows 2
+gontile::res_string res_125k -leaf xres_unit -series 8 -dummies 1 -rows 2
+gontile::res_string res_3k -leaf xres_unit -series 1 -parallel 5 -dummies 1

@@ -61,11 +61,26 @@ BAD_CALLS = [
     ("gontile::mim {} -rows 2 -columns 2 -used 1", "name"),
     ("gontile::mim bad_used -rows 2 -columns 2 -used 1.5", "used"),
     ("gontile::mim bad_options -rows 2 -columns", "options"),
+    ("gontile::res_string bad_series -series 0", "series"),
+    ("gontile::res_string bad_series -series -3", "series"),
+    ("gontile::res_string bad_series -series 2.5", "series"),
+    ("gontile::res_string bad_parallel -series 2 -parallel 0", "parallel"),
+    ("gontile::res_string bad_dummies -series 2 -dummies -1", "dummies"),
+    ("gontile::res_string bad_rows -series 4 -rows 0", "rows"),
+    ("gontile::res_string bad_rows -series 4 -rows 3", "rows"),
+    ("gontile::res_string bad_rows -series 4 -rows 4", "rows"),
+    ("gontile::res_string bad_taps -series 3 -taps 0", "taps"),
+    ("gontile::res_string bad_taps -series 3 -taps 3", "taps"),
+    ("gontile::res_string bad_taps -series 3 -taps x", "taps"),
+    ("gontile::res_string bad_taps -series 4 -taps {2 1}", "taps"),
+    ("gontile::res_string bad_taps -series 4 -taps {2 2}", "taps"),
+    ("gontile::res_string bad_leaf -leaf nfet_long -series 2", "leaf"),
+    ("gontile::res_string {} -series 2", "name"),
 ]
 
 
 NETLISTS = ("mirror_small", "array_small", "mirror_split", "mirror_common",
-            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs")
+            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs", "res_small")
 
 
 def make_copy(folder):
@@ -124,6 +139,7 @@ class SmallViews(unittest.TestCase):
                 "gontile::mim mim_small -rows 2 -columns 2 -used 1",
                 "gontile::mim mim_row -rows 3 -columns 3 -used 3",
                 "gontile::mim mim_pairs -rows 5 -columns 3 -used 7",
+                "gontile::res_string res_small -leaf xres_unit -series 3 -parallel 2 -dummies 1 -taps 1",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -174,6 +190,9 @@ class SmallViews(unittest.TestCase):
 
     def test_mim_mirror_netlist(self):
         self.compare_netlist("mim_pairs")
+
+    def test_res_netlist(self):
+        self.compare_netlist("res_small")
 
 
 if __name__ == "__main__":
