@@ -115,7 +115,7 @@ The bad parameters that stop the generator are a missing or badly formed cell na
 Resistor string
 ---------------
 
-``gontile::res_string NAME ?option value ...?`` builds a string of resistor leaves with ports A, B, one port T1 to Tk for each tap, and SUB, the substrate terminal of the kit's device, which is also the string's p+ tap rows.
+``gontile::res_string NAME ?option value ...?`` builds a string of resistor leaves with ports A, B, one port T1 to Tk for each tap, and SUB, the substrate terminal of the kit's device, which is also the string's p+ tap rows. SUB ties the substrate, so it must go to VSS wherever the string is placed.
 
 .. csv-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ The bad parameters that stop the generator are a missing or badly formed cell na
 Check views
 -----------
 
-Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. These check views have the ports D, G, S and B. The MiM leaf's check view, check_mim_unit, is a one-unit array with the ports TOP and BOT. The resistor leaves' check views, check_xres_unit and check_xres_long, are strings of one segment without dummies, with the ports A, B and SUB.
+Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. These check views have the ports D, G, S and B. The MiM leaf's check view, check_mim_unit, is a one-unit array with the ports TOP and BOT. The resistor leaves' check views, check_xres_unit and check_xres_long, are strings of one segment without dummies, with the ports A, B and SUB. check_res_taps is a string of four places in two rows with a tap at every node, one of them on the jump between the rows, so that every way a tap is padded passes DRC and LVS.
 
 Instances
 ---------
@@ -158,7 +158,7 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "mim_1p", "mim, 4 rows, 4 columns, 4 used", "TOP BOT", "1 pF feedback capacitor Cf, four units inside a ring of twelve dummies"
    "mim_2p", "mim, 4 rows, 4 columns, 8 used", "TOP BOT", "doubled feedback capacitor of the fault feedback_doubled, on the footprint of mim_1p"
    "res_50k", "res_string, xres_unit, 3 in series, 1 dummy", "A B SUB", "Rs of the feedback network, 47.08 kOhm"
-   "res_ref", "res_string, xres_long, 24 in series, 1 dummy, 2 rows, tap after 10", "A B T1 SUB", "REF divider of VDD, 1.808 MOhm, T1 at 14/24 of VDD (1.05 V of 1.8 V)"
+   "res_ref", "res_string, xres_long, 24 in series, 1 dummy, 2 rows, tap after 10", "A B T1 SUB", "REF divider of VDD, 1.808 MOhm, A on VDD and B on VSS put T1 at 14/24 of VDD (1.05 V of 1.8 V)"
    "res_400k", "res_string, xres_unit, 26 in series, 1 dummy, 2 rows", "A B SUB", "Veb/R1 leg of the bias generator, 408.0 kOhm"
    "res_125k", "res_string, xres_unit, 8 in series, 1 dummy, 2 rows", "A B SUB", "dVbe/R2 leg of the bias generator, 125.5 kOhm"
    "res_3k", "res_string, xres_unit, 1 place of 5 in parallel, 1 dummy", "A B SUB", "degeneration of the folding sink, 3.139 kOhm"
@@ -248,7 +248,7 @@ The hand figure takes the units from the kit's models and the wiring from the me
 
 The hand total falls 0.2 % short of the extracted figure in mim_1p and 0.04 % in mim_2p, and the hand wiring is 7 % and 2 % short of Magic's. Of the 26.0 fF in mim_1p, the bands over the capacitor account for about 9.9 fF (44 um2 and 88 um of edge), which the capacitor layer screens in silicon, so the silicon figure is nearer 1.011 pF.
 
-The kit moves the MiM density at its capacitor corners. A one-off run of the bench outside CI, with a configuration of its own that sets cap low and cap high at 27 C (``signoff sim`` on the extracted netlists), gave 0.896 pF at cap low and 1.154 pF at cap high for mim_1p, -12.2 % and +13.1 %. mim_cap holds at the five corners of the specification, which keep the capacitors typical. The crossing runs of the CSA carry the spread into the gain row.
+The kit moves the MiM density at its capacitor corners. A run of the bench outside CI on the extracted netlists, with the configuration study/passives.toml that sets cap low and cap high at 27 C (``signoff sim study/passives.toml mim``), gave 0.896 pF at cap low and 1.154 pF at cap high for mim_1p, -12.2 % and +13.1 %. mim_cap holds at the five corners of the specification, which keep the capacitors typical. The crossing runs of the CSA carry the spread into the gain row.
 
 The design value of each resistor is the kit model's value at tt and 27 C for the segments used. The model of sky130_fd_pr__res_xhigh_po gives a segment a body of 2000 ohm/sq over an effective length l - 0.0592 um and width w - 0.056 um, and two heads of 188.2 / (w - 0.056 + 1.41) ohm each. The body's temperature coefficients are -2.47e-3/K and 2.7e-6/K2 and the heads' -4.3e-4/K and -1.3e-5/K2, both from 25 C.
 
@@ -278,6 +278,21 @@ The res bench holds 10 mV across each string with B and SUB at ground, reads the
    "res_125k", "125546.2 ohm", "+0.489 %", "152.4 um2"
    "res_3k", "3138.65 ohm", "+0.489 %", "90.4 um2"
 
-The worst error_pct is 0.494 %, on res_ref, whose long segments have a smaller share of head. ref_tap_fraction is 0.58345 at 1.8 V against 14/24 = 0.58333, because the kit's substrate voltage coefficient lowers the segments nearer VDD a little.
+The worst error_pct is 0.494 %, on res_ref, whose long segments have a smaller share of head. Rs is 47.08 kOhm rather than the plan's 50 kOhm, because three segments are the nearest whole string, so the decay time constant 400 Rs Cf / af comes to about 22.6 us with the extracted mim_1p and af = 0.85, within the 10 to 40 us of the decay row. ref_tap_fraction is 0.58345 at 1.8 V against 14/24 = 0.58333, because the kit's substrate voltage coefficient lowers the segments nearer VDD a little. The primitives configuration holds it to 0.578 to 0.588 in a row of its own, ref_tap, at all five corners, which keeps REF within 9 mV of 1.05 V and fails a tap one place off (13/24 or 15/24).
 
-Over temperature the simulated strings stay 0.46 to 0.49 % above their design values at -40 C and 0.29 to 0.45 % above at 125 C (``signoff sim`` with ``--at temp=-40,125`` in a one-off configuration outside CI), where the model's own coefficients would move a segment of xres_unit by +17.5 % and -21.6 %. The same one-off configuration gave -14.6 % at the kit's low resistor corner and +15.5 % at its high corner. res_value is specified at tt and 27 C only.
+Mismatch was run with ``signoff sim signoff/primitives.toml res --corner tt --samples 200`` on the extracted netlists.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Figure", "Sigma, 200 samples"
+   "res_50k", "1.41 %"
+   "res_ref", "0.229 %"
+   "res_400k", "0.496 %"
+   "res_125k", "0.819 %"
+   "res_3k", "1.08 %"
+   "ref_tap_fraction", "0.00108, 1.9 mV of REF at 1.8 V"
+
+REF's 1.9 mV sigma (5.8 mV at three sigma) goes straight into the output baseline, beside the divider chains of the mirrors.
+
+Over temperature the simulated strings stay 0.46 to 0.49 % above their design values at -40 C and 0.29 to 0.45 % above at 125 C (``signoff sim study/passives.toml res --corner tt --at temp=-40,125``, outside CI), where the model's own coefficients would move a segment of xres_unit by +17.5 % and -21.6 %. These figures take the body's coefficient with its dependence on the sheet resistance (-1.47e-3 - 5e-7 x 2000 = -2.47e-3/K), and so replace the +11 % and -12 % of the plan's decay budget. With them the decay time constant at 125 C and the low resistor corner comes to about 15 us, still inside the decay row. ``signoff sim study/passives.toml res`` gave -14.6 % at the kit's low resistor corner and +15.5 % at its high corner. res_value is specified at tt and 27 C only.

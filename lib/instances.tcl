@@ -10,6 +10,8 @@ gontile::check_tap_leaf tap_corner nfet_short
 gontile::mim check_mim_unit -rows 1 -columns 1 -used 1
 gontile::res_string check_xres_unit -leaf xres_unit -series 1 -dummies 0
 gontile::res_string check_xres_long -leaf xres_long -series 1 -dummies 0
+# a tap at every node, one of them on the jump between the rows
+gontile::res_string check_res_taps -leaf xres_unit -series 4 -dummies 1 -rows 2 -taps {1 2 3}
 
 # divider of the conveyor current, 20:1 twice; each unit is 12 leaves
 # (48 um2 of gate) to hold a chain under 2.5 % sigma

@@ -11,6 +11,7 @@ gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn
 | views/ | committed SPICE and LEF views of every instance |
 | tests/ | unit and calibration tests, tests/cases/ for inputs written here |
 | doc/ | primitive manual and design review |
+| study/ | configurations of runs made by hand outside CI, such as the passive corners |
 
 ## Tools
 
