@@ -24,12 +24,15 @@ A device leaf is one finger with its gate poly vertical, the source on the left,
    "mim_unit", "sky130_fd_pr__cap_mim_m3_1", "11 um by 11 um", "13 um by 13 um", "TOP (met4), BOT (met3)"
    "xres_unit", "sky130_fd_pr__res_xhigh_po_0p69", "0.69 um by 5 um", "1.04 um by 10.16 um", "A (bottom head), B (top head)"
    "xres_long", "sky130_fd_pr__res_xhigh_po_0p69", "0.69 um by 24 um", "1.04 um by 29.16 um", "A (bottom head), B (top head)"
+   "pnp_unit", "sky130_fd_pr__pnp_05v5_W0p68L0p68", "emitter 0.68 um by 0.68 um", "4.08 um by 4.08 um", "E, B, C"
 
 The generators take the model, W and L of each device leaf from a table in lib/leaves.tcl, and the box and terminal positions from the drawing itself.
 
 The MiM leaf mim_unit is tiled on its own 13 um pitch and never shares a row with the device leaves. Its bottom plate is met3 over the whole cell box, 1 um wider than the capacitor on every side. The top plate is contacted by a met4 band 1 um wide that runs over the middle of the capacitor from edge to edge, with one long contact area under it. Magic's extraction counts met4 over met3 as wiring capacitance even where the capacitor layer lies between them, which it cannot in silicon, so the band is kept narrow. With a met4 plate over the whole capacitor, ``signoff sim signoff/primitives.toml mim`` gave 1.0664 pF for mim_1p, 46 fF more than with the band and 1.6 % over the row's 1.05 pF. That first drawing of the leaf was not committed, so the figure cannot be rerun from the history.
 
 The resistor leaves are one segment each, standing upright in a cell one pitch wide. The heads are the kit's 2.16 um poly contacts, each with a column of contacts to a met1 pad that carries the label. The body between the heads is drawn 0.16 um shorter than the segment's l, because Magic's extraction adds 0.16 um to the drawn body of a res_xhigh_po, so xres_unit extracts as l = 5 and xres_long as l = 24. Each cell box leaves 0.5 um above and below the heads, which keeps the heads 0.6 um from the diffusion of a tap row abutted to the box. xres_long serves the REF divider, which would need about 115 segments of xres_unit.
+
+The pnp leaf is the kit's vertical pnp with the emitter of W0p68L0p68 in the middle: a 0.68 um square of p+ with one contact, inside an n+ base ring that sits in the base well, inside a p+ collector ring in the substrate. Magic takes the device from the base well layer and the emitter area (0.4624 um2), so the leaf extracts as sky130_fd_pr__pnp_05v5_W0p68L0p68. The collector ring and its li reach the cell box, so abutted leaves share one collector grid. E is the met1 pad over the emitter, B a met1 strip over the top of the base ring and C a met1 strip over the bottom of the collector ring. The other sides of the base ring carry li only, which lets the emitter leave on met2.
 
 Rows
 ----
@@ -134,10 +137,28 @@ A, B and each tap are labelled on a met2 pad over a via on the node's bar, or on
 
 The bad parameters that stop the generator are a missing or badly formed cell name, an unknown option, a leaf that is not a resistor leaf, a count that is not a positive integer (dummies may be 0), rows that do not divide the series places or leave fewer than two places in a row, and a tap outside 1 to series - 1, out of order or repeated.
 
+pnp cluster
+-----------
+
+``gontile::pnp_cluster NAME ?option value ...?`` builds a square cluster of pnp leaves with ports E1, E2 (not with pattern 1), B and C.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Option", "Default", "Meaning"
+   "-leaf", "pnp_unit", "bipolar leaf"
+   "-pattern", "3", "1 (E1 alone), 2 (E1 and E2 on the two diagonals of 2 by 2) or 3 (E1 in the middle of 3 by 3, E2 around it)"
+   "-block", "1", "units in each place of the pattern, a block this many units square"
+   "-dummies", "1", "rings of dummy units around the pattern"
+
+Every emitter goes up through a via to a met2 lane over its row, 1.5 um above the row's middle for E1 and 1.5 um below for E2, so no lane passes over an emitter of the other net. The bases of a row are joined by a met1 lane over the base strips. Left of the array, one met3 spine per port joins the lanes through vias, C farthest out and E1 nearest, so no lane crosses a via of another net. C is brought out once from the bottom left leaf, because every collector ring is part of one grid. Each spine is labelled above the array, and the labels are numbered in the order of the SPICE subcircuit. A dummy has its emitter tied to its base by met1, so it carries no current and its base lane can run on. The SPICE subcircuit names the units XQ and the dummies XDUMMY, numbered row by row from the bottom left, with the ports of the kit's device in its order (collector, base, emitter).
+
+The bad parameters that stop the generator are a missing or badly formed cell name, an unknown option, a leaf that is not a bipolar leaf, a pattern other than 1, 2 and 3, a block that is not a positive integer and a dummy count that is not a non-negative integer.
+
 Check views
 -----------
 
-Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. These check views have the ports D, G, S and B. The MiM leaf's check view, check_mim_unit, is a one-unit array with the ports TOP and BOT. The resistor leaves' check views, check_xres_unit and check_xres_long, are strings of one segment without dummies, with the ports A, B and SUB. check_res_taps is a string of four places in two rows with a tap at every node, one of them on the jump between the rows, so that every way a tap is padded passes DRC and LVS.
+Every leaf is also built into a check view named check_LEAF, so that DRC and LVS run on each leaf in a cell of its own. A device leaf is built alone as a one-leaf array without dummies, on a row of its well's tap pieces. A tap leaf is placed once as the only body tie of one device leaf, ptap_piece and tap_corner under nfet_short and ntap_piece under pfet_long. These check views have the ports D, G, S and B. The MiM leaf's check view, check_mim_unit, is a one-unit array with the ports TOP and BOT. The resistor leaves' check views, check_xres_unit and check_xres_long, are strings of one segment without dummies, with the ports A, B and SUB. check_res_taps is a string of four places in two rows with a tap at every node, one of them on the jump between the rows, so that every way a tap is padded passes DRC and LVS. The pnp leaf's check view, check_pnp_unit, is a cluster of pattern 1 without dummies, with the ports E1, B and C.
 
 Instances
 ---------
@@ -162,7 +183,8 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "res_400k", "res_string, xres_unit, 26 in series, 1 dummy, 2 rows", "A B SUB", "Veb/R1 leg of the bias generator, 408.0 kOhm"
    "res_125k", "res_string, xres_unit, 8 in series, 1 dummy, 2 rows", "A B SUB", "dVbe/R2 leg of the bias generator, 125.5 kOhm"
    "res_3k", "res_string, xres_unit, 1 place of 5 in parallel, 1 dummy", "A B SUB", "degeneration of the folding sink, 3.139 kOhm"
-   "check_LEAF", "see Check views", "D G S B, TOP BOT, or A B SUB", "each leaf in a cell of its own"
+   "pnp_1to8", "pnp_cluster, pattern 3, blocks of 2 by 2, 1 dummy ring", "E1 E2 B C", "1:8 pnp pair of the bias generator, four units on E1 against 32 on E2"
+   "check_LEAF", "see Check views", "D G S B, TOP BOT, A B SUB, or E1 B C", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).
 
@@ -296,3 +318,21 @@ Mismatch was run with ``signoff sim signoff/primitives.toml res --corner tt --sa
 REF's 1.9 mV sigma (5.8 mV at three sigma) goes straight into the output baseline, beside the divider chains of the mirrors.
 
 Over temperature the simulated strings stay 0.46 to 0.49 % above their design values at -40 C and 0.29 to 0.45 % above at 125 C (``signoff sim study/passives.toml res --corner tt --at temp=-40,125``, outside CI), where the model's own coefficients would move a segment of xres_unit by +17.5 % and -21.6 %. These figures take the body's coefficient with its dependence on the sheet resistance (-1.47e-3 - 5e-7 x 2000 = -2.47e-3/K), and so replace the +11 % and -12 % of the plan's decay budget. With them the decay time constant at 125 C and the low resistor corner comes to about 15 us, still inside the decay row. ``signoff sim study/passives.toml res`` gave -14.6 % at the kit's low resistor corner and +15.5 % at its high corner. res_value is specified at tt and 27 C only.
+
+The pnp bench feeds equal currents into E1 and E2 of pnp_1to8 with B and C on ground, 1 uA into each and, in a second copy, 0.25 uA into each. For each current it prints dvbe_mv, V(E1) - V(E2), and dvbe_ratio, that difference over (kT/q) ln 8 at the circuit temperature, which a behavioural source reads from ngspice. The locked row pnp_dvbe judges every dvbe_ratio at 0.95 to 1.05 at all five corners. The bench also prints vbe_mv, V(E1) at 1 uA, and temp_c.
+
+By hand, kT/q at 27 C (300.15 K) is 25.865 mV and (kT/q) ln 8 is 53.785 mV. The calibration case of tests/test_pnp_bench.py with ideal diodes of area 1 and 8 prints 53.785 mV, and the kit's devices give 56.050 mV at 1 uA (``signoff sim signoff/primitives.toml pnp --schematic``, tt), 4.2 % more. The kit's model has an emission coefficient of 1.028, a knee current ikf of about 33 uA and an emitter resistance of 219 ohm for one unit, and the last two raise the Vbe of the more densely fed E1 side.
+
+The first cluster used single units, one against eight in a 3 by 3 core. Its dvbe_ratio reached 1.0542 at 1 uA at tt and 1.0544 at ss_hot, over the row's 1.05 (``signoff sim signoff/primitives.toml pnp`` on the extracted netlists of that cell, which was not committed). With blocks of 2 by 2 the E1 side carries a quarter of the current a unit, and the row is met. ``signoff sim signoff/primitives.toml pnp`` on the extracted netlists gives the figures below, equal to the schematic's because the cell has no device that its wiring capacitance can move at DC.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
+   "dvbe_ratio at 1 uA", "1.0421", "1.0381", "1.0364", "1.0376", "1.0362"
+   "dvbe_ratio at 0.25 uA", "1.0405", "1.0386", "1.0324", "1.0380", "1.0323"
+   "dvbe_mv at 1 uA", "56.050", "43.370", "73.945", "43.350", "73.928"
+   "vbe_mv of E1 at 1 uA", "704.57", "824.69", "516.60", "823.89", "516.18"
+   "vbe_mv of one unit at 1 uA, first cluster", "742.54", "853.99", "567.08", "853.16", "566.62"
+
+The worst dvbe_ratio is 1.0421, at tt and 1 uA. pnp_1to8 is 1208 um2, against about 430 um2 for the first cluster.

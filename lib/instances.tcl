@@ -12,6 +12,7 @@ gontile::res_string check_xres_unit -leaf xres_unit -series 1 -dummies 0
 gontile::res_string check_xres_long -leaf xres_long -series 1 -dummies 0
 # a tap at every node, one of them on the jump between the rows
 gontile::res_string check_res_taps -leaf xres_unit -series 4 -dummies 1 -rows 2 -taps {1 2 3}
+gontile::pnp_cluster check_pnp_unit -leaf pnp_unit -pattern 1 -dummies 0
 
 # divider of the conveyor current, 20:1 twice; each unit is 12 leaves
 # (48 um2 of gate) to hold a chain under 2.5 % sigma
@@ -40,3 +41,8 @@ gontile::res_string res_ref -leaf xres_long -series 24 -dummies 1 -rows 2 -taps 
 gontile::res_string res_400k -leaf xres_unit -series 26 -dummies 1 -rows 2
 gontile::res_string res_125k -leaf xres_unit -series 8 -dummies 1 -rows 2
 gontile::res_string res_3k -leaf xres_unit -series 1 -parallel 5 -dummies 1
+
+# 1:8 pnp cluster of the bias generator, a centre block of four units
+# against the eight blocks around it, inside a ring of dummies; single
+# units put E1 past the ratio row at 1 uA
+gontile::pnp_cluster pnp_1to8 -leaf pnp_unit -pattern 3 -block 2 -dummies 1

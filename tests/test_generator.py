@@ -79,11 +79,20 @@ BAD_CALLS = [
     ("gontile::res_string bad_taps -series 4 -taps {2 2}", "taps"),
     ("gontile::res_string bad_leaf -leaf nfet_long -series 2", "leaf"),
     ("gontile::res_string {} -series 2", "name"),
+    ("gontile::pnp_cluster bad_pattern -pattern 4", "pattern"),
+    ("gontile::pnp_cluster bad_pattern -pattern 3x3", "pattern"),
+    ("gontile::pnp_cluster bad_dummies -pattern 3 -dummies -1", "dummies"),
+    ("gontile::pnp_cluster bad_dummies -pattern 3 -dummies 0.5", "dummies"),
+    ("gontile::pnp_cluster bad_block -pattern 3 -block 0", "block"),
+    ("gontile::pnp_cluster bad_block -pattern 3 -block 1.5", "block"),
+    ("gontile::pnp_cluster bad_leaf -leaf pfet_pair -pattern 3", "leaf"),
+    ("gontile::pnp_cluster bad_option -pattern 3 -ratio 8", "ratio"),
+    ("gontile::pnp_cluster {} -pattern 3", "name"),
 ]
 
 
 NETLISTS = ("mirror_small", "array_small", "mirror_split", "mirror_common",
-            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs", "res_small")
+            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs", "res_small", "pnp_1to8")
 
 
 def make_copy(folder):
@@ -143,6 +152,7 @@ class SmallViews(unittest.TestCase):
                 "gontile::mim mim_row -rows 3 -columns 3 -used 3",
                 "gontile::mim mim_pairs -rows 5 -columns 3 -used 7",
                 "gontile::res_string res_small -leaf xres_unit -series 3 -parallel 2 -dummies 1 -taps 1",
+                "gontile::pnp_cluster pnp_1to8 -leaf pnp_unit -pattern 3 -block 2 -dummies 1",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -196,6 +206,9 @@ class SmallViews(unittest.TestCase):
 
     def test_res_netlist(self):
         self.compare_netlist("res_small")
+
+    def test_pnp_netlist(self):
+        self.compare_netlist("pnp_1to8")
 
 
 if __name__ == "__main__":

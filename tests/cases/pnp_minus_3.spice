@@ -1,0 +1,6 @@
+* ideal 1:8 cluster, E2 a diode of 8 / 1.03 times the E1 area
+.subckt pnp_1to8 E1 E2 B C
+d1 E1 B ideal
+d2 E2 B ideal {8 / 1.03}
+.model ideal d is=1e-18 n=1 rs=0
+.ends pnp_1to8

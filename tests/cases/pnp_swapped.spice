@@ -1,0 +1,6 @@
+* ideal 1:8 cluster with its emitters swapped, E1 on the diode of eight times the area
+.subckt pnp_1to8 E1 E2 B C
+d1 E1 B ideal 8
+d2 E2 B ideal
+.model ideal d is=1e-18 n=1 rs=0
+.ends pnp_1to8

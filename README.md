@@ -1,6 +1,6 @@
 # gontile
 
-gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn by hand in Magic, and Tcl generators tile them into current mirrors, device arrays, common-centroid pairs, MiM capacitor arrays, poly-resistor strings and, in later steps, pnp clusters and guard rings. Every primitive is written as a Magic layout, a SPICE subcircuit written from its parameters and a LEF abstract, so each copy can be signed off against its schematic. The library is proved on a charge-sensitive preamplifier for gaseous-detector pads.
+gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn by hand in Magic, and Tcl generators tile them into current mirrors, device arrays, common-centroid pairs, MiM capacitor arrays, poly-resistor strings, pnp clusters and, in a later step, guard rings. Every primitive is written as a Magic layout, a SPICE subcircuit written from its parameters and a LEF abstract, so each copy can be signed off against its schematic. The library is proved on a charge-sensitive preamplifier for gaseous-detector pads.
 
 | folder | contents |
 |---|---|
