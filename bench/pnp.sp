@@ -8,6 +8,10 @@ ie1_250n 0 e1_250n 250n
 ie2_250n 0 e2_250n 250n
 x250n e1_250n e2_250n 0 0 pnp_1to8
 
+* one unit alone at 1 uA, the Veb of a single-unit leg
+ie_unit 0 e_unit 1u
+xunit e_unit 0 0 check_pnp_unit
+
 * temper is the circuit temperature in degrees C, as set by .temp
 btemp temp_c 0 v = temper
 
@@ -27,5 +31,7 @@ print dvbe_mv dvbe_ratio
 
 let vbe_mv = 1000 * v(e1_1u)
 print vbe_mv
+let vbe_unit_mv = 1000 * v(e_unit)
+print vbe_unit_mv
 .endc
 .end

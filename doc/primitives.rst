@@ -32,7 +32,7 @@ The MiM leaf mim_unit is tiled on its own 13 um pitch and never shares a row wit
 
 The resistor leaves are one segment each, standing upright in a cell one pitch wide. The heads are the kit's 2.16 um poly contacts, each with a column of contacts to a met1 pad that carries the label. The body between the heads is drawn 0.16 um shorter than the segment's l, because Magic's extraction adds 0.16 um to the drawn body of a res_xhigh_po, so xres_unit extracts as l = 5 and xres_long as l = 24. Each cell box leaves 0.5 um above and below the heads, which keeps the heads 0.6 um from the diffusion of a tap row abutted to the box. xres_long serves the REF divider, which would need about 115 segments of xres_unit.
 
-The pnp leaf is the kit's vertical pnp with the emitter of W0p68L0p68 in the middle: a 0.68 um square of p+ with one contact, inside an n+ base ring that sits in the base well, inside a p+ collector ring in the substrate. Magic takes the device from the base well layer and the emitter area (0.4624 um2), so the leaf extracts as sky130_fd_pr__pnp_05v5_W0p68L0p68. The collector ring and its li reach the cell box, so abutted leaves share one collector grid. E is the met1 pad over the emitter, B a met1 strip over the top of the base ring and C a met1 strip over the bottom of the collector ring. The other sides of the base ring carry li only, which lets the emitter leave on met2.
+The pnp leaf is the kit's vertical pnp with the emitter of W0p68L0p68 in the middle: a 0.68 um square of p+ with one contact, inside an n+ base ring that sits in the base well, inside a p+ collector ring in the substrate. Magic takes the device from the base well layer and the emitter area (0.4624 um2), so the leaf extracts as sky130_fd_pr__pnp_05v5_W0p68L0p68. The collector ring and its li reach the cell box, so abutted leaves share one collector grid. E is the met1 pad over the emitter, B a met1 strip over the top of the base ring and C a met1 strip over the bottom of the collector ring. The collector is the substrate, so C must go to VSS wherever a cluster is placed. Extraction takes every collector ring as the one substrate node, so LVS cannot see a break in the collector grid. The other sides of the base ring carry li only, which lets the emitter leave on met2.
 
 Rows
 ----
@@ -319,9 +319,9 @@ REF's 1.9 mV sigma (5.8 mV at three sigma) goes straight into the output baselin
 
 Over temperature the simulated strings stay 0.46 to 0.49 % above their design values at -40 C and 0.29 to 0.45 % above at 125 C (``signoff sim study/passives.toml res --corner tt --at temp=-40,125``, outside CI), where the model's own coefficients would move a segment of xres_unit by +17.5 % and -21.6 %. These figures take the body's coefficient with its dependence on the sheet resistance (-1.47e-3 - 5e-7 x 2000 = -2.47e-3/K), and so replace the +11 % and -12 % of the plan's decay budget. With them the decay time constant at 125 C and the low resistor corner comes to about 15 us, still inside the decay row. ``signoff sim study/passives.toml res`` gave -14.6 % at the kit's low resistor corner and +15.5 % at its high corner. res_value is specified at tt and 27 C only.
 
-The pnp bench feeds equal currents into E1 and E2 of pnp_1to8 with B and C on ground, 1 uA into each and, in a second copy, 0.25 uA into each. For each current it prints dvbe_mv, V(E1) - V(E2), and dvbe_ratio, that difference over (kT/q) ln 8 at the circuit temperature, which a behavioural source reads from ngspice. The locked row pnp_dvbe judges every dvbe_ratio at 0.95 to 1.05 at all five corners. The bench also prints vbe_mv, V(E1) at 1 uA, and temp_c.
+The pnp bench feeds equal currents into E1 and E2 of pnp_1to8 with B and C on ground, 1 uA into each and, in a second copy, 0.25 uA into each. For each current it prints dvbe_mv, V(E1) - V(E2), and dvbe_ratio, that difference over (kT/q) ln 8 at the circuit temperature, which a behavioural source reads from ngspice. The locked row pnp_dvbe judges every dvbe_ratio at 0.95 to 1.05 at all five corners. The bench also prints vbe_mv, V(E1) of pnp_1to8 at 1 uA, vbe_unit_mv, the emitter voltage of check_pnp_unit (one unit alone) at 1 uA, and temp_c.
 
-By hand, kT/q at 27 C (300.15 K) is 25.865 mV and (kT/q) ln 8 is 53.785 mV. The calibration case of tests/test_pnp_bench.py with ideal diodes of area 1 and 8 prints 53.785 mV, and the kit's devices give 56.050 mV at 1 uA (``signoff sim signoff/primitives.toml pnp --schematic``, tt), 4.2 % more. The kit's model has an emission coefficient of 1.028, a knee current ikf of about 33 uA and an emitter resistance of 219 ohm for one unit, and the last two raise the Vbe of the more densely fed E1 side.
+By hand, kT/q at 27 C (300.15 K) is 25.865 mV and (kT/q) ln 8 is 53.785 mV. The calibration case of tests/test_pnp_bench.py with ideal diodes of area 1 and 8 prints 53.785 mV, and the kit's devices give 56.050 mV at 1 uA (``signoff sim signoff/primitives.toml pnp --schematic``, tt), 4.2 % more. The kit's model has an emission coefficient of 1.028, which alone gives 2.8 %. The rest comes from terms that raise the Vbe of the more densely fed E1 side. In a one-off run of the independent review of step 5, with one term of a copy of the kit's model switched off at a time (tt, 27 C, 1 uA), pnp_1to8 owed 0.79 % to the reverse Early voltage var of 4.3 V, 0.34 % to the knee current ikf, 0.26 % to the leakage terms ise and ne and 0.09 % to the emitter resistance re. For single units the knee current took 1.35 %, var 0.95 % and re 0.36 %. var sets a floor near 1.035 to 1.04 that larger blocks do not lower, which is why 0.25 uA still gives 1.0405.
 
 The first cluster used single units, one against eight in a 3 by 3 core. Its dvbe_ratio reached 1.0542 at 1 uA at tt and 1.0544 at ss_hot, over the row's 1.05 (``signoff sim signoff/primitives.toml pnp`` on the extracted netlists of that cell, which was not committed). With blocks of 2 by 2 the E1 side carries a quarter of the current a unit, and the row is met. ``signoff sim signoff/primitives.toml pnp`` on the extracted netlists gives the figures below, equal to the schematic's because the cell has no device that its wiring capacitance can move at DC.
 
@@ -333,6 +333,8 @@ The first cluster used single units, one against eight in a 3 by 3 core. Its dvb
    "dvbe_ratio at 0.25 uA", "1.0405", "1.0386", "1.0324", "1.0380", "1.0323"
    "dvbe_mv at 1 uA", "56.050", "43.370", "73.945", "43.350", "73.928"
    "vbe_mv of E1 at 1 uA", "704.57", "824.69", "516.60", "823.89", "516.18"
-   "vbe_mv of one unit at 1 uA, first cluster", "742.54", "853.99", "567.08", "853.16", "566.62"
+   "vbe_unit_mv, one unit at 1 uA", "742.54", "853.99", "567.08", "853.16", "566.62"
 
-The worst dvbe_ratio is 1.0421, at tt and 1 uA. pnp_1to8 is 1208 um2, against about 430 um2 for the first cluster.
+The worst dvbe_ratio is 1.0421, at tt and 1 uA. pnp_1to8 is 1208 um2, against 506 um2 for the first cluster (a one-off build in the independent review of step 5).
+
+Mismatch was run with ``signoff sim signoff/primitives.toml pnp --corner tt --samples 40`` on the extracted netlists. dvbe_ratio spread from 1.0315 to 1.0541 with a sigma of 0.005, and dvbe_mv had a sigma of 0.27 mV. pnp_dvbe takes no samples, so the row judges the nominal figure, which sits about 1.5 sigma below 1.05. The review found 4 of the 40 samples above 1.05.

@@ -64,12 +64,14 @@ class PnpCalibration(unittest.TestCase):
     def test_delta_vbe_by_hand(self):
         code, output, figures = simulate("exact", "mv")
         self.assertEqual(code, 0, output)
-        self.assertEqual(sorted(figures), ["dvbe_mv", "vbe_mv"], output)
+        self.assertEqual(sorted(figures), ["dvbe_mv", "vbe_mv", "vbe_unit_mv"], output)
         self.assertEqual(len(figures["dvbe_mv"]), 2, output)
         for value in figures["dvbe_mv"]:
             self.assertAlmostEqual(value, DELTA_VBE_27_MV, delta=0.005)
         self.assertEqual(len(figures["vbe_mv"]), 1, output)
         self.assertAlmostEqual(figures["vbe_mv"][0], VBE_27_MV, delta=0.005)
+        self.assertEqual(len(figures["vbe_unit_mv"]), 1, output)
+        self.assertAlmostEqual(figures["vbe_unit_mv"][0], VBE_27_MV, delta=0.005)
         self.assertEqual(summary(output, "tt")["temp_c"], [27.0])
 
     # at 27 C a deck that ignored the corner would still pass, so this runs
@@ -84,6 +86,21 @@ class PnpCalibration(unittest.TestCase):
             self.assertAlmostEqual(value, DELTA_VBE_125_MV, delta=0.005)
         for value in figures["dvbe_ratio"]:
             self.assertAlmostEqual(value, 1.0, delta=0.003)
+
+    # a series resistor on one side moves the 1 uA figure four times as far
+    # as the 0.25 uA one, so the two currents cannot be read from one pair
+    def test_currents_in_order(self):
+        code, output, figures = simulate("rs_e1")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(len(figures["dvbe_ratio"]), 2, output)
+        self.assertAlmostEqual(figures["dvbe_ratio"][0], 1.1, delta=0.003)
+        self.assertAlmostEqual(figures["dvbe_ratio"][1], 1.025, delta=0.003)
+
+        code, output, figures = simulate("rs_e2")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(len(figures["dvbe_ratio"]), 2, output)
+        self.assertAlmostEqual(figures["dvbe_ratio"][0], 0.9, delta=0.003)
+        self.assertAlmostEqual(figures["dvbe_ratio"][1], 0.975, delta=0.003)
 
     def test_garbled_schematic(self):
         self.check_void("garbled")
