@@ -1,24 +1,35 @@
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS = primitives
 
 LEAVES = $(wildcard leaf/*.mag)
 SOURCES = $(wildcard lib/*.tcl)
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit rings signoff clean
 
 all: build/lib/.done
 
 build/lib/.done: $(LEAVES) $(SOURCES)
-	rm -rf build/lib
+	rm -rf build/lib build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lib/build.tcl > build.log 2>&1 || (tail -20 build.log; exit 1)
 	@grep -q "^gontile: built" build.log || (tail -20 build.log; echo "make: the generator stopped early"; exit 1)
 	touch $@
 
 test: all
 	$(MAKE) unit
+	$(MAKE) rings
 	$(MAKE) signoff
+
+# every ring instance that make built, with the cell in its hole
+rings: all
+	@test -s build/gds/rings.list || (echo "rings: make built no ring"; exit 1)
+	@status=0; \
+	while read ring cell; do \
+		$(PYTHON_EXE) rules/guard_ring.py build/gds/$$ring.gds $$ring $$cell || status=1; \
+	done < build/gds/rings.list; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -25,6 +25,7 @@ A device leaf is one finger with its gate poly vertical, the source on the left,
    "xres_unit", "sky130_fd_pr__res_xhigh_po_0p69", "0.69 um by 5 um", "1.04 um by 10.16 um", "A (bottom head), B (top head)"
    "xres_long", "sky130_fd_pr__res_xhigh_po_0p69", "0.69 um by 24 um", "1.04 um by 29.16 um", "A (bottom head), B (top head)"
    "pnp_unit", "sky130_fd_pr__pnp_05v5_W0p68L0p68", "emitter 0.68 um by 0.68 um", "4.08 um by 4.08 um", "E, B, C"
+   "ntap_corner", "n+ tap in n-well, one contact to met1", "0.41 um by 0.41 um of diffusion", "0.61 um by 0.61 um", "B"
 
 The generators take the model, W and L of each device leaf from a table in lib/leaves.tcl, and the box and terminal positions from the drawing itself.
 
@@ -155,6 +156,40 @@ Every emitter goes up through a via to a met2 lane over its row, 1.5 um above th
 
 The bad parameters that stop the generator are a missing or badly formed cell name, an unknown option, a leaf that is not a bipolar leaf, a pattern other than 1, 2 and 3, a block that is not a positive integer and a dummy count that is not a non-negative integer.
 
+Guard ring
+----------
+
+``gontile::guard_ring NAME ?option value ...?`` builds a closed ring of p+ taps in the substrate or of n+ taps in an n-well around a hole of whole placement pitches, either empty or holding a cell that a generator has built.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Option", "Default", "Meaning"
+   "-type", "p", "p (ptap_piece and tap_corner) or n (ntap_piece and ntap_corner)"
+   "-width, -height", "the least that holds -cell, else 1", "hole in pitches of 1.04 um"
+   "-contacts", "1", "1 or 2 contacts across the ring"
+   "-cell", "none", "a built cell to place in the middle of the hole"
+   "-joined", "none", "ports of the cell that the ring takes over, such as a body that taps the substrate"
+
+Each band of the ring is a loop of tap leaves whose diffusion starts at the edge of the hole: side pieces along the hole, turned upright on the left and right, and a corner leaf at each corner. A second band lies outside the first, and corner leaves fill it out along the sides. A band of li and one of met1 are painted over the full width of the ring, so the diffusion, the li and the met1 each close on themselves. The n+ leaves carry their n-well, which reaches 0.25 um into the hole and forms a closed well loop.
+
+A cell in the hole keeps 0.5 um from a p+ ring and 1.6 um from an n+ ring, which covers the 1.27 um between the ring's well and the well of a p-type cell inside. The hole is that much larger than the cell, rounded up to whole pitches, or as given if that is larger. The cell's ports, which its generator labels on met3 spines, run up on met3 over the ring and are labelled above it in the cell's order. A joined port ends on the ring's met1 through vias and is labelled R, and without one R is brought up the same way at the right end of the top side. R is also labelled on the ring's met1. The SPICE subcircuit holds the cell's instance with its joined ports on R, and no device of the ring, because taps are wires.
+
+A p+ ring in the substrate and the body taps of an nfet cell inside are one substrate node, so ring_p_follower joins follower_n's B to R with metal as well. The bad parameters that stop the generator are a missing or badly formed name, an unknown option, a type other than p and n, contacts other than 1 and 2, a size that is not a positive integer, a hole too small for the cell, a cell that is not built, and a joined port that the cell does not have.
+
+Ring check
+----------
+
+rules/guard_ring.py checks a ring on the GDS that ``make`` writes for every ring instance into build/gds/, with Magic's ``gds write``. build/gds/rings.list names each ring and the cell in its hole, and ``make rings``, which ``make test`` runs, checks each of them.
+
+::
+
+    $PYTHON_EXE rules/guard_ring.py build/gds/ring_p_follower.gds ring_p_follower follower_n
+
+The ring is every shape under the ring's top cell except those of the cell in the hole. It passes when its tap diffusion (65/44), its li (67/20) and its met1 (68/20) each merge into one polygon with one hole, and, with a cell, when every diffusion, tap, poly, n-well and MiM capacitor shape of the cell lies inside the hole of the diffusion. The script prints one line that starts with ``guard_ring: pass`` or ``guard_ring: fail`` and the reason, and exits with 0, 1, or 2 for a wrong number of arguments. A missing or unreadable GDS, a name that is not a cell name, a ring or cell that the GDS does not hold, a cell that the ring does not place, a cell without device shapes and a ring without tap diffusion all fail.
+
+tests/test_guard_ring.py builds the three ring instances in a copy of the library and runs the check on each, which passes. It fails on a copy of each with one side piece deleted, on ring_p_follower with the follower moved 3 um onto the ring, and on each bad input above. A ring of two contacts still passes with one piece deleted, because the other band closes round the gap, and fails with both pieces at one place deleted. The test holds that behaviour.
+
 Check views
 -----------
 
@@ -184,6 +219,9 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "res_125k", "res_string, xres_unit, 8 in series, 1 dummy, 2 rows", "A B SUB", "dVbe/R2 leg of the bias generator, 125.5 kOhm"
    "res_3k", "res_string, xres_unit, 1 place of 5 in parallel, 1 dummy", "A B SUB", "degeneration of the folding sink, 3.139 kOhm"
    "pnp_1to8", "pnp_cluster, pattern 3, blocks of 2 by 2, 1 dummy ring", "E1 E2 B C", "1:8 pnp pair of the bias generator, four units on E1 against 32 on E2"
+   "ring_p_bare", "guard_ring, p, 4 by 3 pitches, 1 contact", "R", "bare p+ ring, 31.7 um2"
+   "ring_n_bare", "guard_ring, n, 4 by 3 pitches, 1 contact", "R", "bare n+ ring in its n-well, 33.9 um2"
+   "ring_p_follower", "guard_ring, p, around follower_n, B joined", "D G S R", "follower_n in a p+ ring, 181.1 um2"
    "check_LEAF", "see Check views", "D G S B, TOP BOT, A B SUB, or E1 B C", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).

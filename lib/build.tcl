@@ -5,7 +5,7 @@ namespace eval gontile {
 }
 cd $gontile::root
 addpath leaf
-foreach part {leaves grid rows writer mirror pair mim res pnp check} {
+foreach part {leaves grid rows writer mirror pair mim res pnp ring check} {
     source [file join $gontile::root lib $part.tcl]
 }
 if {![info exists gontile::only_procs]} {

@@ -1,6 +1,6 @@
 # gontile
 
-gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn by hand in Magic, and Tcl generators tile them into current mirrors, device arrays, common-centroid pairs, MiM capacitor arrays, poly-resistor strings, pnp clusters and, in a later step, guard rings. Every primitive is written as a Magic layout, a SPICE subcircuit written from its parameters and a LEF abstract, so each copy can be signed off against its schematic. The library is proved on a charge-sensitive preamplifier for gaseous-detector pads.
+gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn by hand in Magic, and Tcl generators tile them into current mirrors, device arrays, common-centroid pairs, MiM capacitor arrays, poly-resistor strings, pnp clusters and guard rings. Every primitive is written as a Magic layout, a SPICE subcircuit written from its parameters and a LEF abstract, so each copy can be signed off against its schematic. The library is proved on a charge-sensitive preamplifier for gaseous-detector pads.
 
 | folder | contents |
 |---|---|
@@ -11,16 +11,17 @@ gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn
 | views/ | committed SPICE and LEF views of every instance |
 | tests/ | unit and calibration tests, tests/cases/ for inputs written here |
 | doc/ | primitive manual and design review |
+| rules/ | layout rule scripts, the guard ring check |
 | study/ | configurations of runs made by hand outside CI, such as the passive corners |
 
 ## Tools
 
-The build needs Magic, netgen, ngspice, KLayout, Python 3 and the sky130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+The build needs Magic, netgen, ngspice, KLayout, Python 3 with KLayout's module (`$PYTHON_EXE`, else `python3`) and the sky130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
 ## Use
 
 `make` builds every leaf check view and every primitive of lib/instances.tcl into build/lib/.
 
-`make test` builds, runs the unit and calibration tests, then `signoff run` on every configuration, and prints signoff/pending last. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make test` builds, runs the unit and calibration tests, checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration, and prints signoff/pending last. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 After a change to a generator or an instance, copy the rebuilt views into views/ (`cp build/lib/*.spice build/lib/*.lef views/`) so that the rebuilt check holds.
