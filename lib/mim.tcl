@@ -43,9 +43,7 @@ proc gontile::mim {name args} {
     set options [parse_options mim {-leaf mim_unit -rows 1 -columns 1 -used 1} $args]
     check_name mim $name
     set leaf [dict get $options -leaf]
-    if {![info exists cap_leaf($leaf)]} {
-        error "mim: leaf '$leaf' is not a known capacitor leaf"
-    }
+    check_leaf mim cap_leaf $leaf capacitor
     set rows [dict get $options -rows]
     check_count mim rows $rows
     set columns [dict get $options -columns]

@@ -27,9 +27,7 @@ proc gontile::pnp_cluster {name args} {
     set options [parse_options pnp_cluster {-leaf pnp_unit -pattern 3 -block 1 -dummies 1} $args]
     check_name pnp_cluster $name
     set leaf [dict get $options -leaf]
-    if {![info exists bjt_leaf($leaf)]} {
-        error "pnp_cluster: leaf '$leaf' is not a known bipolar leaf"
-    }
+    check_leaf pnp_cluster bjt_leaf $leaf bipolar
     set core [pnp_pattern [dict get $options -pattern]]
     set block [dict get $options -block]
     check_count pnp_cluster block $block

@@ -38,9 +38,7 @@ proc gontile::res_string {name args} {
     set options [parse_options res_string {-leaf xres_unit -series 1 -parallel 1 -dummies 1 -rows 1 -taps {}} $args]
     check_name res_string $name
     set leaf [dict get $options -leaf]
-    if {![info exists res_leaf($leaf)]} {
-        error "res_string: leaf '$leaf' is not a known resistor leaf"
-    }
+    check_leaf res_string res_leaf $leaf resistor
     set series [dict get $options -series]
     check_count res_string series $series
     set parallel [dict get $options -parallel]

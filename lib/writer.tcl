@@ -23,6 +23,14 @@ proc gontile::parse_options {proc_name defaults arguments} {
     return $options
 }
 
+# a leaf named in a generator's own table of leaves
+proc gontile::check_leaf {proc_name table leaf kind} {
+    variable $table
+    if {![info exists ${table}($leaf)]} {
+        error "$proc_name: leaf '$leaf' is not a known $kind leaf"
+    }
+}
+
 proc gontile::check_name {proc_name name} {
     if {$name eq "" || ![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "$proc_name: cell name missing or not lower case words, got '$name'"
