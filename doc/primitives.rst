@@ -175,7 +175,7 @@ Each band of the ring is a loop of tap leaves whose diffusion starts at the edge
 
 A cell in the hole keeps 0.5 um from a p+ ring and 1.6 um from an n+ ring, which covers the 1.27 um between the ring's well and the well of a p-type cell inside. The hole is that much larger than the cell, rounded up to whole pitches, or as given if that is larger. The cell's ports, which its generator labels on met3 spines, run up on met3 over the ring and are labelled above it in the cell's order. A joined port ends on the ring's met1 through vias and is labelled R, and without one R is brought up the same way at the right end of the top side. R is also labelled on the ring's met1. The SPICE subcircuit holds the cell's instance with its joined ports on R, and no device of the ring, because taps are wires.
 
-A p+ ring in the substrate and the body taps of an nfet cell inside are one substrate node, so ring_p_follower joins follower_n's B to R with metal as well. The bad parameters that stop the generator are a missing or badly formed name, an unknown option, a type other than p and n, contacts other than 1 and 2, a size that is not a positive integer, a hole too small for the cell, a cell that is not built, and a joined port that the cell does not have.
+A p+ ring in the substrate and the body taps of an nfet cell inside are one substrate node, so ring_p_follower joins follower_n's B to R with metal as well. The ring areas in the table of Instances are the area figures of ``signoff run signoff/primitives.toml``. The bad parameters that stop the generator are a missing or badly formed name, an unknown option, a type other than p and n, contacts other than 1 and 2, a size that is not a positive integer, a hole too small for the cell, a cell that is not built, and a joined port that the cell does not have.
 
 Ring check
 ----------
