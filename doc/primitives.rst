@@ -166,16 +166,16 @@ Guard ring
 
    "Option", "Default", "Meaning"
    "-type", "p", "p (ptap_piece and tap_corner) or n (ntap_piece and ntap_corner)"
-   "-width, -height", "the least that holds -cell, else 1", "hole in pitches of 1.04 um"
+   "-width, -height", "the least that holds -cell, else 1 (p) or 2 (n)", "hole in pitches of 1.04 um"
    "-contacts", "1", "1 or 2 contacts across the ring"
    "-cell", "none", "a built cell to place in the middle of the hole"
    "-joined", "none", "ports of the cell that the ring takes over, such as a body that taps the substrate"
 
-Each band of the ring is a loop of tap leaves whose diffusion starts at the edge of the hole: side pieces along the hole, turned upright on the left and right, and a corner leaf at each corner. A second band lies outside the first, and corner leaves fill it out along the sides. A band of li and one of met1 are painted over the full width of the ring, so the diffusion, the li and the met1 each close on themselves. The n+ leaves carry their n-well, which reaches 0.25 um into the hole and forms a closed well loop.
+Each band of the ring is a loop of tap leaves whose diffusion starts at the edge of the hole: side pieces along the hole, turned upright on the left and right, and a corner leaf at each corner. A second band lies outside the first, and corner leaves fill it out along the sides. A band of li and one of met1 are painted over the full width of the ring, so the diffusion, the li and the met1 each close on themselves. The n+ leaves carry their n-well, which reaches 0.25 um into the hole and forms a closed well loop. The well's hole must keep the 1.27 um of the n-well spacing rule, so an n+ ring has a hole of at least 2 pitches on each side.
 
-A cell in the hole keeps 0.5 um from a p+ ring and 1.6 um from an n+ ring, which covers the 1.27 um between the ring's well and the well of a p-type cell inside. The hole is that much larger than the cell, rounded up to whole pitches, or as given if that is larger. The cell's ports, which its generator labels on met3 spines, run up on met3 over the ring and are labelled above it in the cell's order. A joined port ends on the ring's met1 through vias and is labelled R, and without one R is brought up the same way at the right end of the top side. R is also labelled on the ring's met1. The SPICE subcircuit holds the cell's instance with its joined ports on R, and no device of the ring, because taps are wires.
+A cell in the hole keeps 0.5 um from a p+ ring and 1.6 um from an n+ ring, which covers the 1.27 um between the ring's well and the well of a p-type cell inside. The hole is that much larger than the cell, rounded up to whole pitches, or as given if that is larger. The cell's ports run up on met3 over the ring and are labelled above it in the cell's order. This needs each port labelled on a met3 spine, as the row engine and the pnp cluster label them, and the generator refuses other cells, such as a MiM array, whose plates would meet the met3 that rises past them. A joined port ends on the ring's met1 through vias and is labelled R, and without one R is brought up the same way at the right end of the top side. R is also labelled on the ring's met1. The SPICE subcircuit holds the cell's instance with its joined ports on R, and no device of the ring, because taps are wires.
 
-A p+ ring in the substrate and the body taps of an nfet cell inside are one substrate node, so ring_p_follower joins follower_n's B to R with metal as well. The ring areas in the table of Instances are the area figures of ``signoff run signoff/primitives.toml``. The bad parameters that stop the generator are a missing or badly formed name, an unknown option, a type other than p and n, contacts other than 1 and 2, a size that is not a positive integer, a hole too small for the cell, a cell that is not built, and a joined port that the cell does not have.
+A p+ ring in the substrate and the body taps of an nfet cell inside are one substrate node, so every port of the cell that taps the substrate must be joined, or LVS finds it shorted to R. ring_p_follower joins follower_n's B to R with metal as well. The ring areas in the table of Instances are the area figures of ``signoff run signoff/primitives.toml``. The bad parameters that stop the generator are a missing or badly formed name, a name that a leaf or a built cell already has, the name of the cell in the hole, an unknown option, a type other than p and n, contacts other than 1 and 2, a size that is not a positive decimal integer, an n+ ring under 2 pitches, a hole too small for the cell, a cell that is not built or not on met3 spines, and a joined port that the cell does not have. Every generator reads counts as decimal digits only, because Tcl reads 010 as octal.
 
 Ring check
 ----------
@@ -186,9 +186,9 @@ rules/guard_ring.py checks a ring on the GDS that ``make`` writes for every ring
 
     $PYTHON_EXE rules/guard_ring.py build/gds/ring_p_follower.gds ring_p_follower follower_n
 
-The ring is every shape under the ring's top cell except those of the cell in the hole. It passes when its tap diffusion (65/44), its li (67/20) and its met1 (68/20) each merge into one polygon with one hole, and, with a cell, when every diffusion, tap, poly, n-well and MiM capacitor shape of the cell lies inside the hole of the diffusion. The script prints one line that starts with ``guard_ring: pass`` or ``guard_ring: fail`` and the reason, and exits with 0, 1, or 2 for a wrong number of arguments. A missing or unreadable GDS, a name that is not a cell name, a ring or cell that the GDS does not hold, a cell that the ring does not place, a cell without device shapes and a ring without tap diffusion all fail.
+The ring is every shape under the ring's top cell except those of the cell in the hole. It passes when its tap diffusion (65/44), its li (67/20) and its met1 (68/20) each merge into one polygon with one hole, when no point of the diffusion lies farther than 0.6 um from a contact (66/44) and no point of the li farther than 0.6 um from an mcon (67/44), when the met3 label R sits on met3 that reaches the met1 loop through a via2 over a via, and, with a cell, when every diffusion, tap, poly, n-well and MiM capacitor shape of the cell lies inside the hole of the diffusion. Shapes that touch only at a corner point are not merged, so a missing corner leaf opens the loop. Each piece holds its contact within 0.45 um of every point of it, and a piece without contacts lies 0.95 um from the contacts of its neighbours. The script prints one line that starts with ``guard_ring: pass`` or ``guard_ring: fail`` and the reason, and exits with 0, 1, or 2 for a wrong number of arguments. A missing or unreadable GDS, a name that is not a cell name, a ring or cell that the GDS does not hold, a cell that the ring does not place, a cell without device shapes and a ring without tap diffusion all fail.
 
-tests/test_guard_ring.py builds the three ring instances in a copy of the library and runs the check on each, which passes. It fails on a copy of each with one side piece deleted, on ring_p_follower with the follower moved 3 um onto the ring, and on each bad input above. A ring of two contacts still passes with one piece deleted, because the other band closes round the gap, and fails with both pieces at one place deleted. The test holds that behaviour.
+tests/test_guard_ring.py builds three ring instances in a copy of the library and runs the check on each, which passes. It fails on a copy of each with one side piece or one corner leaf deleted, with one piece swapped for a copy without contacts, with the via2 of R removed, on ring_p_follower with the follower moved 3 um onto the ring or one grid step past the edge of the hole (at the edge it passes), and on each bad input above. A ring of two contacts still passes with one piece deleted, because the other band closes round the gap, and fails with both pieces at one place deleted. The test holds that behaviour.
 
 Check views
 -----------
@@ -222,6 +222,7 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "ring_p_bare", "guard_ring, p, 4 by 3 pitches, 1 contact", "R", "bare p+ ring, 31.7 um2"
    "ring_n_bare", "guard_ring, n, 4 by 3 pitches, 1 contact", "R", "bare n+ ring in its n-well, 33.9 um2"
    "ring_p_follower", "guard_ring, p, around follower_n, B joined", "D G S R", "follower_n in a p+ ring, 181.1 um2"
+   "ring_n_pfet", "guard_ring, n, around check_pfet_long", "D G S B R", "n+ ring with its own well around a pfet in its own well, 157.2 um2"
    "check_LEAF", "see Check views", "D G S B, TOP BOT, A B SUB, or E1 B C", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).

@@ -47,7 +47,9 @@ gontile::res_string res_3k -leaf xres_unit -series 1 -parallel 5 -dummies 1
 # units put E1 past the ratio row at 1 uA
 gontile::pnp_cluster pnp_1to8 -leaf pnp_unit -pattern 3 -block 2 -dummies 1
 
-# guard rings, bare and around the follower, whose body taps join the ring
+# guard rings, bare, around the follower, whose body taps join the ring,
+# and an n+ ring with its own well around a pfet in another well
 gontile::guard_ring ring_p_bare -type p -width 4 -height 3
 gontile::guard_ring ring_n_bare -type n -width 4 -height 3
 gontile::guard_ring ring_p_follower -type p -cell follower_n -joined B
+gontile::guard_ring ring_n_pfet -type n -cell check_pfet_long

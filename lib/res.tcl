@@ -11,7 +11,7 @@ namespace eval gontile {
 proc gontile::check_taps {proc_name taps series} {
     set last 0
     foreach tap $taps {
-        if {![string is integer -strict $tap] || $tap < 1 || $tap >= $series} {
+        if {![regexp {^[1-9][0-9]*$} $tap] || $tap >= $series} {
             error "$proc_name: taps must lie in 1 .. [expr {$series - 1}], got '$tap'"
         }
         if {$tap <= $last} {

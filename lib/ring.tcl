@@ -2,9 +2,11 @@
 
 namespace eval gontile {
     variable ring_leaf
+    # an n-well loop closes only round a hole of 2 pitches, the well's own
+    # spacing rule
     array set ring_leaf {
-        p {side ptap_piece corner tap_corner margin 100}
-        n {side ntap_piece corner ntap_corner margin 320}
+        p {side ptap_piece corner tap_corner margin 100 least 1}
+        n {side ntap_piece corner ntap_corner margin 320 least 2}
     }
 }
 
@@ -31,9 +33,15 @@ proc gontile::built_ports {cell} {
             dict set boxes $label [list $layer $x1 $y1 $x2 $y2]
         }
     }
+    # the ports run up over the ring on their own spines, so each must be one
+    variable spine_width
     foreach port $ports {
-        if {![dict exists $boxes $port] || [lindex [dict get $boxes $port] 0] ne "metal3"} {
-            error "guard_ring: cell '$cell' has no met3 label for port $port"
+        if {![dict exists $boxes $port]} {
+            error "guard_ring: cell '$cell' has no label for port $port"
+        }
+        lassign [dict get $boxes $port] layer x1 y1 x2 y2
+        if {$layer ne "metal3" || $x2 - $x1 != $spine_width} {
+            error "guard_ring: port $port of cell '$cell' is not on a met3 spine, which the enclosing form needs"
         }
     }
     return [list $ports $boxes]
@@ -93,6 +101,9 @@ proc gontile::guard_ring {name args} {
         error "guard_ring: contacts must be 1 or 2, got '$contacts'"
     }
     set cell [dict get $options -cell]
+    if {$cell eq $name} {
+        error "guard_ring: cell name '$name' is the cell in its hole"
+    }
     set joined [dict get $options -joined]
     set width [dict get $options -width]
     set height [dict get $options -height]
@@ -100,8 +111,8 @@ proc gontile::guard_ring {name args} {
     set pitch 208
 
     # a cell in the hole sets the smallest hole, with its margin all round
-    set need_width 1
-    set need_height 1
+    set need_width [dict get $ring_leaf($type) least]
+    set need_height $need_width
     if {$cell ne ""} {
         lassign [built_ports $cell] cell_ports label_boxes
         foreach port $joined {
@@ -117,8 +128,8 @@ proc gontile::guard_ring {name args} {
         if {$cx2 <= $cx1 || $cy2 <= $cy1} {
             error "guard_ring: cell '$cell' has no layout to place"
         }
-        set need_width [expr {int(ceil(double($cx2 - $cx1 + 2 * $margin) / $pitch))}]
-        set need_height [expr {int(ceil(double($cy2 - $cy1 + 2 * $margin) / $pitch))}]
+        set need_width [expr {max($need_width, int(ceil(double($cx2 - $cx1 + 2 * $margin) / $pitch)))}]
+        set need_height [expr {max($need_height, int(ceil(double($cy2 - $cy1 + 2 * $margin) / $pitch)))}]
     } elseif {$joined ne ""} {
         error "guard_ring: joined ports need a cell in the hole, got '$joined'"
     }
@@ -126,11 +137,12 @@ proc gontile::guard_ring {name args} {
         if {$value eq ""} {
             continue
         }
-        if {![string is integer -strict $value] || $value < 1} {
+        if {![regexp {^[1-9][0-9]*$} $value]} {
             error "guard_ring: $parameter must be a positive integer of pitches, got '$value'"
         }
         if {$value < $need} {
-            error "guard_ring: $parameter must be at least $need pitches to hold $cell, got '$value'"
+            set what [expr {$cell eq "" ? "to close a ring of type $type" : "to hold $cell"}]
+            error "guard_ring: $parameter must be at least $need pitches $what, got '$value'"
         }
     }
     if {$width eq ""} {

@@ -1,7 +1,8 @@
 # views of a finished primitive, written into build/lib
 
+# decimal digits only, since Tcl reads 010 as octal and 0x3 as hex
 proc gontile::check_count {proc_name parameter value {least 1}} {
-    if {![string is integer -strict $value] || $value < $least} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $least} {
         if {$least > 0} {
             error "$proc_name: $parameter must be a positive integer, got '$value'"
         }
@@ -31,9 +32,14 @@ proc gontile::check_leaf {proc_name table leaf kind} {
     }
 }
 
+# a new cell may not take the name of a leaf or of a cell built before it
 proc gontile::check_name {proc_name name} {
+    variable root
     if {$name eq "" || ![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "$proc_name: cell name missing or not lower case words, got '$name'"
+    }
+    if {[file exists [file join $root leaf $name.mag]] || [file exists [file join $root build lib $name.mag]]} {
+        error "$proc_name: cell name '$name' is taken by a leaf or a built cell"
     }
 }
 

@@ -9,6 +9,15 @@ import klayout.db as db
 TAP = (65, 44)
 LI = (67, 20)
 MET1 = (68, 20)
+LICON = (66, 44)
+MCON = (67, 44)
+VIA = (68, 44)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+# no point of the diffusion or the li may lie farther than this from a
+# contact; a piece holds its contact within 0.45 um of every point of it
+CONTACT_REACH_UM = 0.6
 DEVICE_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20), "capm": (89, 44)}
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -25,7 +34,9 @@ def region_of(layout, top, layer, cell=None):
     shapes = top.begin_shapes_rec(index)
     if cell is not None:
         shapes.unselect_cells([cell.cell_index()])
-    return db.Region(shapes).merged()
+    region = db.Region(shapes)
+    region.min_coherence = True
+    return region.merged()
 
 
 def placed_region(layout, top, layer, cell):
@@ -52,6 +63,24 @@ def one_loop(region, what):
     return polygons[0]
 
 
+def port_of_ring(layout, top, cell, met1):
+    """R must be labelled on met3 that reaches the met1 loop through via2 and via."""
+    label = layout.find_layer(*MET3_LABEL)
+    points = []
+    if label is not None:
+        points = [shape.text.trans.disp for shape in top.shapes(label).each()
+                  if shape.is_text() and shape.text.string == "R"]
+    if not points:
+        raise RingError("no met3 label R")
+    via = region_of(layout, top, VIA, cell) & met1
+    via2 = region_of(layout, top, VIA2, cell) & via
+    for polygon in region_of(layout, top, MET3, cell).each():
+        if any(polygon.inside(point) for point in points):
+            if not (db.Region(polygon) & via2).is_empty():
+                return
+    raise RingError("the met3 label R does not reach the met1 loop through via2 and via")
+
+
 def check(gds, ring, cell_name=None):
     for argument in [ring] + ([cell_name] if cell_name is not None else []):
         if not NAME.match(argument):
@@ -76,8 +105,18 @@ def check(gds, ring, cell_name=None):
             raise RingError(f"{ring} does not place {cell_name}")
 
     diffusion = one_loop(region_of(layout, top, TAP, cell), "tap diffusion")
-    one_loop(region_of(layout, top, LI, cell), "li")
-    one_loop(region_of(layout, top, MET1, cell), "met1")
+    li = region_of(layout, top, LI, cell)
+    one_loop(li, "li")
+    met1 = region_of(layout, top, MET1, cell)
+    one_loop(met1, "met1")
+    reach = int(round(CONTACT_REACH_UM / layout.dbu))
+    for region, contacts, what in [(db.Region(diffusion), LICON, "tap diffusion"), (li, MCON, "li")]:
+        far = region - region_of(layout, top, contacts, cell).sized(reach)
+        if not far.is_empty():
+            box = far.bbox()
+            raise RingError(f"the {what} has no contact within {CONTACT_REACH_UM} um near "
+                            f"{box.center().x * layout.dbu:.3f} {box.center().y * layout.dbu:.3f} um")
+    port_of_ring(layout, top, cell, met1)
     if cell is None:
         return f"{ring}: tap diffusion, li and met1 each one closed loop"
 
