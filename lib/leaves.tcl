@@ -39,12 +39,25 @@ proc gontile::leaf_geometry {name} {
     foreach line [split $text \n] {
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict set info bbox [list $x1 $y1 $x2 $y2]
-        } elseif {[regexp {^flabel \S+ \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> x1 y1 x2 y2 label]} {
-            dict set info terminals $label [list $x1 $y1 $x2 $y2]
         }
+    }
+    dict for {label box} [mag_labels $text] {
+        dict set info terminals $label [lrange $box 1 4]
     }
     if {![dict exists $info bbox]} {
         error "leaf $name: drawing has no FIXED_BBOX"
     }
     return $info
+}
+
+# label name to {layer x1 y1 x2 y2} from the text of a .mag file; Magic
+# writes sticky labels with an s after the layer, others without
+proc gontile::mag_labels {text} {
+    set boxes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 label]} {
+            dict set boxes $label [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    return $boxes
 }

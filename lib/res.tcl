@@ -72,8 +72,9 @@ proc gontile::res_string {name args} {
     lassign [dict get $geometry terminals A] ax1 ay1 ax2 ay2
     lassign [dict get $geometry terminals B] bx1 by1 bx2 by2
     set tap $tap_piece(p)
-    lassign [dict get [leaf_geometry $tap] bbox] tx1 ty1 tx2 ty2
-    lassign [dict get [leaf_geometry $tap] terminals B] rx1 ry1 rx2 ry2
+    set tap_geometry [leaf_geometry $tap]
+    lassign [dict get $tap_geometry bbox] -> ty1 -> ty2
+    lassign [dict get $tap_geometry terminals B] -> ry1 -> ry2
     set tap_height [expr {$ty2 - $ty1}]
     set pitch [expr {$height + $tap_height}]
     set columns [expr {2 * $dummies + $per_row * $parallel}]

@@ -27,12 +27,7 @@ proc gontile::built_ports {cell} {
     set handle [open $layout]
     set text [read $handle]
     close $handle
-    set boxes [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 label]} {
-            dict set boxes $label [list $layer $x1 $y1 $x2 $y2]
-        }
-    }
+    set boxes [mag_labels $text]
     # the ports run up over the ring on their own spines, so each must be one
     variable spine_width
     foreach port $ports {
