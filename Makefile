@@ -2,7 +2,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-CONFIGS = primitives
+CONFIGS = primitives csa_pad
 
 LEAVES = $(wildcard leaf/*.mag)
 SOURCES = $(wildcard lib/*.tcl)

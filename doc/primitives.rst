@@ -215,14 +215,22 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "mim_2p", "mim, 4 rows, 4 columns, 8 used", "TOP BOT", "doubled feedback capacitor of the fault feedback_doubled, on the footprint of mim_1p"
    "res_50k", "res_string, xres_unit, 3 in series, 1 dummy", "A B SUB", "Rs of the feedback network, 47.08 kOhm"
    "res_ref", "res_string, xres_long, 24 in series, 1 dummy, 2 rows, tap after 10", "A B T1 SUB", "REF divider of VDD, 1.808 MOhm, A on VDD and B on VSS put T1 at 14/24 of VDD (1.05 V of 1.8 V)"
-   "res_400k", "res_string, xres_unit, 26 in series, 1 dummy, 2 rows", "A B SUB", "Veb/R1 leg of the bias generator, 408.0 kOhm"
-   "res_125k", "res_string, xres_unit, 8 in series, 1 dummy, 2 rows", "A B SUB", "dVbe/R2 leg of the bias generator, 125.5 kOhm"
+   "res_400k", "res_string, xres_unit, 26 in series, 1 dummy, 2 rows", "A B SUB", "Veb/R1 leg of the bias generator, 408.0 kOhm, built with a tap in csa_bias as res_400k_tap"
+   "res_125k", "res_string, xres_unit, 8 in series, 1 dummy, 2 rows", "A B SUB", "first dVbe/R2 leg of the bias generator, 125.5 kOhm, replaced in csa_bias by res_141k"
    "res_3k", "res_string, xres_unit, 1 place of 5 in parallel, 1 dummy", "A B SUB", "degeneration of the folding sink, 3.139 kOhm"
    "pnp_1to8", "pnp_cluster, pattern 3, blocks of 2 by 2, 1 dummy ring", "E1 E2 B C", "1:8 pnp pair of the bias generator, four units on E1 against 32 on E2"
    "ring_p_bare", "guard_ring, p, 4 by 3 pitches, 1 contact", "R", "bare p+ ring, 31.7 um2"
    "ring_n_bare", "guard_ring, n, 4 by 3 pitches, 1 contact", "R", "bare n+ ring in its n-well, 33.9 um2"
    "ring_p_follower", "guard_ring, p, around follower_n, B joined", "D G S R", "follower_n in a p+ ring, 181.1 um2"
    "ring_n_pfet", "guard_ring, n, around check_pfet_long", "D G S B R", "n+ ring with its own well around a pfet in its own well, 157.2 um2"
+   "mirror_p_legs", "mirror, pfet_long, 1 leaf per unit, units {2 4 4 2 1 2 2 2 4 8}, 2 dummies, diode gates", "IN OUT1 to OUT9 S B", "pfet sources of csa_bias: the two core branches, the start-up sense copy, the amplifier tail, the feed of the sinks and the outputs SINK, CASN, CONVEYOR and IB"
+   "mirror_n_legs", "mirror, nfet_long, 1 leaf per unit, units {2 10 2 8 2 2}, 2 dummies, diode gates", "IN OUT1 to OUT5 S B", "nfet sinks of csa_bias: FOLLOW, REPLICA, IBCOPY, SOURCE and CASP"
+   "driver_n", "mos_array, nfet_long, 8 leaves, 1 dummy", "D G S B", "driver of the gate line of csa_bias, and its start-up injector"
+   "pair_p_start", "pair, pfet_pair, 4 units a side, abba in 1 row, common sources, 1 dummy", "GA GB DA DB S B", "start-up comparator of csa_bias"
+   "res_141k", "res_string, xres_unit, 9 in series, 1 dummy, 3 rows", "A B SUB", "dVbe/R2 leg of csa_bias, 141.2 kOhm"
+   "res_400k_tap", "res_string, xres_unit, 26 in series, 1 dummy, 2 rows, tap after 2", "A B T1 SUB", "Veb/R1 leg of csa_bias, with T1 at 24/26 of A for the amplifier's input"
+   "res_start", "res_string, xres_unit, 48 in series, 1 dummy, 2 rows", "A B SUB", "start-up sense string of csa_bias, 1.85 R1"
+   "res_start_tail", "res_string, xres_long, 22 in series, 1 dummy, 2 rows", "A B SUB", "tail of the start-up comparator of csa_bias"
    "check_LEAF", "see Check views", "D G S B, TOP BOT, A B SUB, or E1 B C", "each leaf in a cell of its own"
 
 The divider mirrors use 12 leaves of W 1 um L 4 um per unit, 48 um2 of gate. The baseline row needs each divider chain under 2.5 % sigma, and a single W 1 L 4 leaf gave about 4 % at 100 nA and 5 % at 5 nA (architecture, The CSA).

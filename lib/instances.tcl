@@ -53,3 +53,13 @@ gontile::guard_ring ring_p_bare -type p -width 4 -height 3
 gontile::guard_ring ring_n_bare -type n -width 4 -height 3
 gontile::guard_ring ring_p_follower -type p -cell follower_n -joined B
 gontile::guard_ring ring_n_pfet -type n -cell check_pfet_long
+
+# bias generator csa_bias
+gontile::mirror mirror_p_legs -leaf pfet_long -units {2 4 4 2 1 2 2 2 4 8} -dummies 2
+gontile::mirror mirror_n_legs -leaf nfet_long -units {2 10 2 8 2 2} -dummies 2
+gontile::mos_array driver_n -leaf nfet_long -leaves 8 -dummies 1
+gontile::pair pair_p_start -leaf pfet_pair -units 4 -pattern abba -rows 1 -sources common -dummies 1
+gontile::res_string res_start -leaf xres_unit -series 48 -dummies 1 -rows 2
+gontile::res_string res_start_tail -leaf xres_long -series 22 -dummies 1 -rows 2
+gontile::res_string res_141k -leaf xres_unit -series 9 -dummies 1 -rows 3
+gontile::res_string res_400k_tap -leaf xres_unit -series 26 -dummies 1 -rows 2 -taps 2

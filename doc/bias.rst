@@ -1,0 +1,128 @@
+csa_bias
+========
+
+csa_bias sets every current of the CSA. It is a Banba reference on the 1:8 pnp cluster: the current of each branch is Veb/R1 plus dVbe/R2, both on res_xhigh_po strings of the same 0.69 um segment, so that the ratio of the two terms holds over temperature. An amplifier holds the two branch nodes equal through the gate line of a bank of pfet sources, and the sources and a bank of nfet sinks deliver the reference to the consumers. The schematic is blocks/csa/bias.spice, and every device in it is an instance of lib/instances.tcl, signed off standalone in the primitives configuration.
+
+Circuit
+-------
+
+.. csv-table::
+   :header-rows: 1
+
+   "Instance", "Cell", "Function"
+   "xcore", "pnp_1to8", "E1 (4 units) on node a, E2 (32 units) through R2 on node b"
+   "xr1a, xr1b", "res_400k_tap", "R1 from a and from b to VSS, 26 segments, tap after place 2"
+   "xr2", "res_141k", "R2, 9 segments between b and E2"
+   "xpair", "pair_p_bias", "amplifier pair on the two R1 taps, 48 units a side"
+   "xload", "mirror_n_1to1", "amplifier load"
+   "xdriver", "driver_n", "8 nfet_long leaves that pull the gate line of the pfet sources"
+   "xcomp1 to xcomp4", "mim_2p", "8 pF from the amplifier output to VSS, the dominant pole"
+   "xsources", "mirror_p_legs", "pfet_long sources, 31 leaves on the gate line"
+   "xsinks", "mirror_n_legs", "nfet_long sinks fed by two leaves of the sources"
+   "xsense, xtail", "res_start, res_start_tail", "start-up sense string (48 segments) and comparator tail (22 long segments)"
+   "xcompare, xstart_load", "pair_p_start, mirror_n_1to1", "start-up comparator of node a against the sense node"
+   "xinject", "driver_n", "start-up injector on the gate line"
+
+A pfet_long leaf of the sources carries about 0.51 uA at tt, and a branch of the core takes four leaves, so the reference current iref is 2.05 uA at tt. About 81 % of the branch current at tt is Veb/R1 (node a at 679 mV), close to the four fifths that the plan's balance of the two temperature views asks for. R2 is 9 segments, one more than res_125k, because E1 of the built cluster sits 38 mV below one unit at 1 uA. The choice was made on the scaled current. With 8 segments a prototype core of ideal sources moved -7.2 % and +8.9 % from 27 C to -40 C and 125 C once divided by k(T) (a run not committed), and csa_bias with 9 moves -6.5 % and +7.2 %.
+
+The amplifier takes its inputs from a tap 24/26 down each R1 string. The taps are equal fractions of equal strings, so holding them equal holds a and b equal, and the pair's common source sits about 60 mV lower than on the branch nodes, which keeps the tail source out of the triode region at ss_cold on a 1.62 V supply. Its tail is one leaf, half a unit, to keep the amplifier's transconductance low, and the driver has eight leaves, so that its Vgs at 1 uA matches the load's at the half tail current and both pair drains sit at the same voltage.
+
+The loop through the amplifier, the driver, the gate line and the two branch nodes has its non-dominant poles at the pair's gates and at the gate line. The 8 pF of the four MiM arrays at the amplifier output put the unity-gain frequency at 157 to 443 kHz with 66.5 to 80.5 degrees of phase margin over the five corners (``signoff sim study/bias.toml loop --schematic``, the loop broken at the driver's gate). With 4 pF, and the inputs still on the branch nodes, the margin was 43.8 degrees at ss_cold, and the first drawing, without compensation, relaxed in the ramp (prototype runs, not committed). The MiM arrays are 11,600 um2 of the generator's area, but they sit on met3 and met4 and can be placed over other devices in the CSA layout.
+
+Start-up
+--------
+
+With equal R1 on both branches, a and b are equal at any current while the pnps are off, so the amplifier alone cannot leave a low-current state. A two-leaf copy of the branch current runs into res_start, 1.85 R1, and pair_p_start compares its voltage with a. While the pnp on a carries less than about 8 % of its branch, the sense node sits below a and the comparator turns xinject on, which pulls the gate line down. Once the pnp conducts, the sense node rises above a and xinject turns off. At the operating point the pnp carries 19 % of the branch at tt and 13 % at ss_cold, where the sense node sits 54 mV above a. A leg still partly on at the operating point only takes over part of the driver's current, because the amplifier keeps a and b equal, so it does not move iref.
+
+Ports
+-----
+
+Each output is held in the bench at the voltage that its consumer gives it. Currents are from ``signoff sim signoff/csa_pad.toml bias`` at tt, with the library cells as extracted.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Port", "Leaves", "Consumer", "Held at", "Current at tt"
+   "SINK", "2 pfet", "folding sink's diode", "1.0 V", "1.023 uA out"
+   "CASN", "2 pfet", "nfet cascode bias stack", "1.2 V", "1.021 uA out"
+   "CONVEYOR", "4 pfet", "conveyor pair's common source", "0.9 V", "2.048 uA out"
+   "IB", "8 pfet", "X, the conveyor's node", "0.35 V", "4.114 uA out"
+   "FOLLOW", "10 nfet", "source of the follower at B", "0.35 V", "5.032 uA in"
+   "REPLICA", "2 nfet", "source of the replica follower at REF", "0.35 V", "1.006 uA in"
+   "IBCOPY", "8 nfet", "pfet diode of Ib's compensation leg", "1.05 V", "4.172 uA in"
+   "SOURCE", "2 nfet", "output branch's pfet diode", "0.8 V", "1.031 uA in"
+   "CASP", "2 nfet", "pfet cascode bias stack", "0.6 V", "1.022 uA in"
+   "VDD", "", "supply", "1.8 V", "16.24 uA, of which 8.03 uA stay in csa_bias"
+   "VSS", "", "ground", "", ""
+
+Figures
+-------
+
+The bench bench/bias.sp prints iref_ua as twice the SINK current and iref_tc_ua as iref_ua divided by k(T) = 1 - 2.47e-3 (T - 25) + 2.7e-6 (T - 25)^2, the body coefficients of res_xhigh_po in the kit's combined models, which ngspice does not apply. ib_rs_mv is the IB current times the resistance of a res_50k measured in the same run. startup_error_pct compares iref after VDD and every hold ramp from zero in 10 us and are held to 1.5 ms with steps of at most 5 us with its .op value. The .op is found by source stepping alone, and a run whose .op is not at the set supply is voided. The figures below are from ``signoff sim signoff/csa_pad.toml bias``, the library cells as extracted. The same command with ``--schematic`` gives the same figures to four digits, apart from startup_error_pct, which stays under 0.05 % in both.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "iref_ua", "iref_tc_ua", "ib_rs_mv", "startup_error_pct", "sat_margin_mv", "set by"
+   "tt", "2.046", "2.056", "194.6", "0.005", "215.9", "FOLLOW"
+   "ss_cold", "2.254", "1.923", "214.4", "0.044", "222.2", "amplifier tail"
+   "ss_hot", "1.720", "2.205", "163.2", "0.007", "192.2", "FOLLOW"
+   "ff_cold", "2.251", "1.921", "214.2", "0.002", "238.1", "FOLLOW"
+   "ff_hot", "1.719", "2.204", "163.1", "0.005", "198.7", "FOLLOW"
+
+sat_margin_mv is the least Vds - Vdsat over the amplifier's tail and every leaf of every output, from device probes on the schematic (``signoff sim study/bias.toml sat --schematic``). The ten FOLLOW and two REPLICA leaves share drain and gate voltages, so they tie, and the deck names the first leaf probed. At 1.62 V the least margin is 74.8 mV on the tail at ss_cold and 186.9 mV on CASN at ff_hot (``--at vdd=1.62``). The pair itself keeps 133 mV at ff_hot and 105 mV at ff_hot on 1.62 V between its Vsd and Vdsat (a one-off .op probe of the schematic, not committed).
+
+The scaled figure is checked against a second simulation in tests/test_bias_copies.py. A copy with the l of every res_xhigh_po segment multiplied by k(125 C) = 0.780 gives iref 2.235 uA at ss_hot, 1.4 % above the bench's 2.205 uA. Copies scaled with the wrong sign of tc1 or with tc1 doubled land 40 % and 52 % off.
+
+Mismatch
+--------
+
+Forty samples at tt (``signoff sim signoff/csa_pad.toml bias --samples 40 --corner tt``, the library cells as extracted) cover the delta-Vbe spread of pnp_1to8, the R1 and R2 strings, the amplifier's offset and the pfet sources.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Figure", "Mean", "Sigma", "Least", "Greatest"
+   "iref_ua", "2.039", "0.067", "1.878", "2.179"
+   "ib_rs_mv", "194.6", "6.3", "183.2", "211.8"
+   "startup_error_pct", "0.006", "0.003", "0.001", "0.012"
+   "idd_ua", "16.24", "0.42", "15.44", "17.26"
+
+iref_ua is read on the SINK leg, so its sigma holds that leg's two leaves as well as the core. Ib Rs keeps at least 150 mV in every sample, so the separate strings of R1 and R2 stand, and no interleaved array was built.
+
+Rows
+----
+
+signoff judges every row of a cell on its layout, and the locked pending list takes no new row for the layout item of a cell that is not laid out yet. The five rows of csa_bias therefore wait in signoff/csa_bias_rows.toml and join signoff/csa_pad.toml with the layout of csa_bias. Until then tests/test_bias_rows.py runs the bench through ``signoff sim`` at the five corners and in 40 samples and holds each figure to its row.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Row", "Figure", "Limit"
+   "bias_iref_tc", "iref_tc_ua", "1.854 to 2.266 uA (2.06 uA within 10 %) at the five corners"
+   "ib_rs", "ib_rs_mv", "at least 150 at the five corners"
+   "ib_rs_mc", "ib_rs_mv", "at least 150 in each of 40 samples"
+   "bias_startup", "startup_error_pct", "at most 1 at the five corners"
+   "bias_startup_mc", "startup_error_pct", "at most 1 in each of 40 samples"
+
+A reference that is dead at the operating point and after the ramp passes bias_startup, and only bias_iref_tc fails it.
+
+Start-up copies
+---------------
+
+tests/test_bias_copies.py runs the bench on copies of csa_bias with the start-up leg removed or replaced. A run that the bench voids, because source stepping finds no .op at the set supply, fails the bias_startup row as surely as a large error.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Copy", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
+   "no start-up leg", "voided", ".op 0.635 uA, ramp ends at 0, 100 %", ".op normal, ramp ends at 0, 100 %", "voided", "voided"
+   "released on current, one res_start_tail", "normal, 0.006 %", "voided", "normal, 0.005 %", "voided", "normal, 0.012 %"
+   "released on current, three res_start_tail in series", "voided", "not run", "not run", "not run", "not run"
+
+The leg released on the reference's current through one res_start_tail lets go only when its sense copy nears the normal current, when the pnps already conduct, so its ramps end normal. With three in series it lets go at a third of that current. In an earlier form of the bench, whose .op used gmin stepping, that copy ended the ramp at 0.63 uA at tt, and a longer direct ngspice run reached the normal current only after about 5 ms, a slow drift out of the low-current state rather than a lock. The .op of the copy without the leg at ss_cold, 0.635 uA and a third of the normal current, shows that a low-current solution exists. A .nodeset of the gate line at VDD and of a and b at 0 V did not hold the .op of that copy in the zero-current state, which stays as an expected failure. With 10 Gohm from every node to ground the zero-current state becomes the copy's .op, while csa_bias keeps its normal one.
+
+Bench time
+----------
+
+One run of the bias bench takes about 4.9 s on one core (``signoff sim signoff/csa_pad.toml bias --corner tt -j 1``), most of it the 1.5 ms transient.

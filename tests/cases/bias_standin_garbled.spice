@@ -1,0 +1,8 @@
+* ideal legs whose sink source lost the l of pwl
+.subckt csa_bias SINK SOURCE FOLLOW REPLICA CONVEYOR IB IBCOPY CASN CASP VDD VSS
+isink VDD SINK dc 1.03u pwk(0 0 10u 1.03u)
+iib VDD IB dc 3.02u
+.ends csa_bias
+.subckt res_50k A B SUB
+r1 A B 50k
+.ends res_50k

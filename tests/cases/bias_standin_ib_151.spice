@@ -1,0 +1,8 @@
+* ideal legs, Ib of 3.02 uA into an exactly 50 kOhm Rs
+.subckt csa_bias SINK SOURCE FOLLOW REPLICA CONVEYOR IB IBCOPY CASN CASP VDD VSS
+isink VDD SINK dc 1.03u
+iib VDD IB dc 3.02u
+.ends csa_bias
+.subckt res_50k A B SUB
+r1 A B 50k
+.ends res_50k
