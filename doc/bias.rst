@@ -122,6 +122,24 @@ tests/test_bias_copies.py runs the bench on copies of csa_bias with the start-up
 
 The leg released on the reference's current through one res_start_tail lets go only when its sense copy nears the normal current, when the pnps already conduct, so its ramps end normal. With three in series it lets go at a third of that current. In an earlier form of the bench, whose .op used gmin stepping, that copy ended the ramp at 0.63 uA at tt, and a longer direct ngspice run reached the normal current only after about 5 ms, a slow drift out of the low-current state rather than a lock. The .op of the copy without the leg at ss_cold, 0.635 uA and a third of the normal current, shows that a low-current solution exists. A .nodeset of the gate line at VDD and of a and b at 0 V did not hold the .op of that copy in the zero-current state, which stays as an expected failure. With 10 Gohm from every node to ground the zero-current state becomes the copy's .op, while csa_bias keeps its normal one.
 
+Crossings
+---------
+
+The crossing corners of study/bias_crossings.toml, run outside CI with ``signoff sim study/bias_crossings.toml bias --schematic`` (and sat and loop), put slow and cold and fast and hot on a 1.62 V supply, and slow or fast transistors against low or high passives at 27 C.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "iref_ua", "iref_tc_ua", "ib_rs_mv", "startup_error_pct", "sat_margin_mv", "phase margin"
+   "ss_cold_low", "2.253", "1.922", "214.4", "0.010", "74.7 (tail)", "66.4"
+   "ff_hot_low", "1.718", "2.203", "163.1", "0.012", "186.8 (CASN)", "81.0"
+   "ss_low_passives", "2.407", "2.419", "194.6", "0.002", "202.8", "69.6"
+   "ff_high_passives", "1.779", "1.788", "194.7", "0.011", "226.2", "74.8"
+   "ss_high_passives", "1.781", "1.790", "194.8", "0.003", "220.2", "74.2"
+   "ff_low_passives", "2.405", "2.417", "194.5", "0.007", "209.8", "70.3"
+
+The reference current follows the sheet resistance of res_xhigh_po: +17.4 % at low and -13.2 % at high passives, outside the 10 % of bias_iref_tc, whose corners keep the passives typical. Ib Rs does not move, because it is a ratio of strings times a pnp voltage.
+
 Bench time
 ----------
 
