@@ -4,19 +4,19 @@
 * power-up; .op reads the dc values
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* consumers' voltages: the folding sink's diode, the output branch's pfet
-* diode, the follower's and replica's sources at X and REF (about 0.35 V),
+* consumers' voltages, the CSA's nodes at tt: the folding sink's and the
+* output source's diodes, the follower's and replica's sources at B and REF,
 * the conveyor pair's common source, X for Ib, the compensation leg's pfet
-* diode, and the two cascode bias stacks
-vsink sink 0 dc 1.0 pwl(0 0 10u 1.0)
-vsource source 0 dc 0.8 pwl(0 0 10u 0.8)
-vfollow follow 0 dc 0.35 pwl(0 0 10u 0.35)
-vreplica replica 0 dc 0.35 pwl(0 0 10u 0.35)
+* diode, and the gates of the two cascodes
+vsink sink 0 dc 1.12 pwl(0 0 10u 1.12)
+vsource source 0 dc 1.12 pwl(0 0 10u 1.12)
+vfollow follow 0 dc 0.34 pwl(0 0 10u 0.34)
+vreplica replica 0 dc 0.34 pwl(0 0 10u 0.34)
 vconveyor conveyor 0 dc 0.9 pwl(0 0 10u 0.9)
-vib ib 0 dc 0.35 pwl(0 0 10u 0.35)
-vibcopy ibcopy 0 dc 1.05 pwl(0 0 10u 1.05)
-vcasn casn 0 dc 1.2 pwl(0 0 10u 1.2)
-vcasp casp 0 dc 0.6 pwl(0 0 10u 0.6)
+vib ib 0 dc 0.34 pwl(0 0 10u 0.34)
+vibcopy ibcopy 0 dc 0.87 pwl(0 0 10u 0.87)
+vcasn casn 0 dc 1.39 pwl(0 0 10u 1.39)
+vcasp casp 0 dc 0.85 pwl(0 0 10u 0.85)
 
 xdut sink source follow replica conveyor ib ibcopy casn casp vdd 0 csa_bias
 
@@ -76,15 +76,15 @@ let i_casp_ua = -1e6 * i(vcasp)
 let idd_ua = -1e6 * i(vsupply)
 print i_sink_ua i_source_ua i_follow_ua i_replica_ua i_conveyor_ua
 print i_ibcopy_ua i_casn_ua i_casp_ua idd_ua
-* kept as a variable, for the transient's plot
-set iref_op = "$&iref_ua"
+* the .op plot, whose vectors the transient's figure reads in full
+set op_plot = $curplot
 
 * power-up: the ramp, then a hold of 1.5 ms with steps of at most 5 us,
 * far longer than the amplifier and gate line need to settle (T5)
 tran 5u 1.5m 0 5u
 let last = length(time) - 1
 let iref_end_ua = 2e6 * i(vsink)[last]
-let startup_error_pct = 100 * abs(iref_end_ua - $iref_op) / $iref_op
+let startup_error_pct = 100 * abs(iref_end_ua - {$op_plot}.iref_ua) / {$op_plot}.iref_ua
 print iref_end_ua startup_error_pct
 .endc
 .end

@@ -37,40 +37,40 @@ With equal R1 on both branches, a and b are equal at any current while the pnps 
 Ports
 -----
 
-Each output is held in the bench at the voltage that its consumer gives it. Currents are from ``signoff sim signoff/csa_pad.toml bias`` at tt, with the library cells as extracted.
+Each output is held in the bench at the voltage of its node in the CSA at tt (doc/csa.rst). Currents are from ``signoff sim signoff/csa_pad.toml bias`` at tt, with the library cells as extracted.
 
 .. csv-table::
    :header-rows: 1
 
    "Port", "Leaves", "Consumer", "Held at", "Current at tt"
-   "SINK", "2 pfet", "folding sink's diode", "1.0 V", "1.023 uA out"
-   "CASN", "2 pfet", "nfet cascode bias stack", "1.2 V", "1.021 uA out"
+   "SINK", "2 pfet", "folding sink's diode", "1.12 V", "1.022 uA out"
+   "CASN", "2 pfet", "gate of the nfet cascode, a diode over 40 segments", "1.39 V", "1.017 uA out"
    "CONVEYOR", "4 pfet", "conveyor pair's common source", "0.9 V", "2.048 uA out"
-   "IB", "8 pfet", "X, the conveyor's node", "0.35 V", "4.114 uA out"
-   "FOLLOW", "10 nfet", "source of the follower at B", "0.35 V", "5.032 uA in"
-   "REPLICA", "2 nfet", "source of the replica follower at REF", "0.35 V", "1.006 uA in"
-   "IBCOPY", "8 nfet", "pfet diode of Ib's compensation leg", "1.05 V", "4.172 uA in"
-   "SOURCE", "2 nfet", "output branch's pfet diode", "0.8 V", "1.031 uA in"
-   "CASP", "2 nfet", "pfet cascode bias stack", "0.6 V", "1.022 uA in"
-   "VDD", "", "supply", "1.8 V", "16.24 uA, of which 8.03 uA stay in csa_bias"
+   "IB", "8 pfet", "X, the conveyor's node", "0.34 V", "4.115 uA out"
+   "FOLLOW", "10 nfet", "source of the follower at B", "0.34 V", "5.028 uA in"
+   "REPLICA", "2 nfet", "source of the replica follower at REF", "0.34 V", "1.006 uA in"
+   "IBCOPY", "8 nfet", "pfet diode of Ib's compensation leg", "0.87 V", "4.139 uA in"
+   "SOURCE", "2 nfet", "output source's pfet diode", "1.12 V", "1.046 uA in"
+   "CASP", "2 nfet", "gate of the pfet cascode, a diode under 22 segments", "0.85 V", "1.034 uA in"
+   "VDD", "", "supply", "1.8 V", "16.23 uA, of which 8.03 uA stay in csa_bias"
    "VSS", "", "ground", "", ""
 
 Figures
 -------
 
-The bench bench/bias.sp prints iref_ua as twice the SINK current and iref_tc_ua as iref_ua divided by k(T) = 1 - 2.47e-3 (T - 25) + 2.7e-6 (T - 25)^2, the body coefficients of res_xhigh_po in the kit's combined models, which ngspice does not apply. ib_rs_mv is the IB current times the resistance of a res_50k measured in the same run. startup_error_pct compares iref after VDD and every hold ramp from zero in 10 us and are held to 1.5 ms with steps of at most 5 us with its .op value. The .op is found by source stepping alone, and a run whose .op is not at the set supply is voided. The figures below are from ``signoff sim signoff/csa_pad.toml bias``, the library cells as extracted. The same command with ``--schematic`` gives the same figures to four digits, apart from startup_error_pct, which stays under 0.05 % in both.
+The bench bench/bias.sp prints iref_ua as twice the SINK current and iref_tc_ua as iref_ua divided by k(T) = 1 - 2.47e-3 (T - 25) + 2.7e-6 (T - 25)^2, the body coefficients of res_xhigh_po in the kit's combined models, which ngspice does not apply. ib_rs_mv is the IB current times the resistance of a res_50k measured in the same run. startup_error_pct compares iref after VDD and every hold ramp from zero in 10 us and are held to 1.5 ms with steps of at most 5 us with its .op value. The .op is found by source stepping alone, and a run whose .op is not at the set supply is voided. The figures below are from ``signoff sim signoff/csa_pad.toml bias``, the library cells as extracted. The same command with ``--schematic`` gives the same figures to four digits, apart from startup_error_pct, which stays under 0.1 % in both.
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "iref_ua", "iref_tc_ua", "ib_rs_mv", "startup_error_pct", "sat_margin_mv", "set by"
-   "tt", "2.046", "2.056", "194.6", "0.005", "215.9", "FOLLOW"
-   "ss_cold", "2.254", "1.923", "214.4", "0.044", "222.2", "amplifier tail"
-   "ss_hot", "1.720", "2.205", "163.2", "0.007", "192.2", "FOLLOW"
-   "ff_cold", "2.251", "1.921", "214.2", "0.002", "238.1", "FOLLOW"
-   "ff_hot", "1.719", "2.204", "163.1", "0.005", "198.7", "FOLLOW"
+   "tt", "2.044", "2.054", "194.7", "0.005", "185.0", "CASN"
+   "ss_cold", "2.251", "1.921", "214.4", "0.082", "197.7", "CASN"
+   "ss_hot", "1.718", "2.203", "163.2", "0.001", "164.8", "CASN"
+   "ff_cold", "2.249", "1.919", "214.2", "0.002", "208.0", "CASN"
+   "ff_hot", "1.717", "2.201", "163.2", "0.005", "177.0", "CASN"
 
-sat_margin_mv is the least Vds - Vdsat over the amplifier's tail and every leaf of every output, from device probes on the schematic (``signoff sim study/bias.toml sat --schematic``). The ten FOLLOW and two REPLICA leaves share drain and gate voltages, so they tie, and the deck names the first leaf probed. At 1.62 V the least margin is 74.8 mV on the tail at ss_cold and 186.9 mV on CASN at ff_hot (``--at vdd=1.62``). The pair itself keeps 133 mV at ff_hot and 105 mV at ff_hot on 1.62 V between its Vsd and Vdsat (a one-off .op probe of the schematic, not committed).
+sat_margin_mv is the least Vds - Vdsat over the amplifier's tail and every leaf of every output, from device probes on the schematic (``signoff sim study/bias.toml sat --schematic``). The two CASN leaves tie, and the deck names the first leaf probed. The amplifier's tail keeps 222.2 mV at ss_cold. In the CSA itself CASN sits at 1.53 V at ss_cold, and its margin there is 60 mV (doc/csa.rst). At 1.62 V the least margin is 74.8 mV on the tail at ss_cold and 186.9 mV on CASN at ff_hot (``--at vdd=1.62``). The pair itself keeps 133 mV at ff_hot and 105 mV at ff_hot on 1.62 V between its Vsd and Vdsat (a one-off .op probe of the schematic, not committed).
 
 The scaled figure is checked against a second simulation in tests/test_bias_copies.py. A copy with the l of every res_xhigh_po segment multiplied by k(125 C) = 0.780 gives iref 2.235 uA at ss_hot, 1.4 % above the bench's 2.205 uA. Copies scaled with the wrong sign of tc1 or with tc1 doubled land 40 % and 52 % off.
 
@@ -83,10 +83,10 @@ Forty samples at tt (``signoff sim signoff/csa_pad.toml bias --samples 40 --corn
    :header-rows: 1
 
    "Figure", "Mean", "Sigma", "Least", "Greatest"
-   "iref_ua", "2.039", "0.067", "1.878", "2.179"
-   "ib_rs_mv", "194.6", "6.3", "183.2", "211.8"
+   "iref_ua", "2.036", "0.067", "1.875", "2.177"
+   "ib_rs_mv", "194.7", "6.3", "183.2", "211.8"
    "startup_error_pct", "0.006", "0.003", "0.001", "0.012"
-   "idd_ua", "16.24", "0.42", "15.44", "17.26"
+   "idd_ua", "16.23", "0.42", "15.43", "17.25"
 
 iref_ua is read on the SINK leg, so its sigma holds that leg's two leaves as well as the core. Ib Rs keeps at least 150 mV in every sample, so the separate strings of R1 and R2 stand, and no interleaved array was built.
 
@@ -131,14 +131,14 @@ The crossing corners of study/bias_crossings.toml, run outside CI with ``signoff
    :header-rows: 1
 
    "Corner", "iref_ua", "iref_tc_ua", "ib_rs_mv", "startup_error_pct", "sat_margin_mv", "phase margin"
-   "ss_cold_low", "2.253", "1.922", "214.4", "0.010", "74.7 (tail)", "66.4"
-   "ff_hot_low", "1.718", "2.203", "163.1", "0.012", "186.8 (CASN)", "81.0"
-   "ss_low_passives", "2.407", "2.419", "194.6", "0.002", "202.8", "69.6"
-   "ff_high_passives", "1.779", "1.788", "194.7", "0.011", "226.2", "74.8"
-   "ss_high_passives", "1.781", "1.790", "194.8", "0.003", "220.2", "74.2"
-   "ff_low_passives", "2.405", "2.417", "194.5", "0.007", "209.8", "70.3"
+   "ss_cold_low", "2.249", "1.919", "214.4", "0.002", "17.6 (CASN)", "66.3"
+   "ff_hot_low", "1.715", "2.198", "163.1", "0.001", "-3.2 (CASN)", "81.0"
+   "ss_low_passives", "2.405", "2.416", "194.6", "0.002", "161.3", "69.6"
+   "ff_high_passives", "1.777", "1.786", "194.7", "0.011", "203.8", "74.8"
+   "ss_high_passives", "1.779", "1.788", "194.8", "0.004", "193.3", "74.2"
+   "ff_low_passives", "2.402", "2.414", "194.5", "0.007", "173.5", "70.3"
 
-The reference current follows the sheet resistance of res_xhigh_po: +17.4 % at low and -13.2 % at high passives, outside the 10 % of bias_iref_tc, whose corners keep the passives typical. Ib Rs does not move, because it is a ratio of strings times a pnp voltage.
+The reference current follows the sheet resistance of res_xhigh_po: +17.3 % at low and -13.3 % at high passives, outside the 10 % of bias_iref_tc, whose corners keep the passives typical. Ib Rs does not move, because it is a ratio of strings times a pnp voltage. On the 1.62 V supply the CASN leg, held at the 1.39 V that the nfet cascode's gate stack sets from ground, keeps only 17.6 mV over Vdsat at ss_cold and is 3.2 mV into the triode region at ff_hot. The specification's corners are all at 1.8 V, where CASN keeps at least 164.8 mV, so this is listed in the design review and not mended.
 
 Bench time
 ----------

@@ -18,6 +18,7 @@ A device leaf is one finger with its gate poly vertical, the source on the left,
    "nfet_short", "sky130_fd_pr__nfet_01v8", "W 2 um, L 0.5 um", "2.08 um by 3.40 um", "D, G, S"
    "pfet_long", "sky130_fd_pr__pfet_01v8, in its own n-well", "W 1 um, L 4 um", "5.20 um by 2.35 um", "D, G, S"
    "pfet_pair", "sky130_fd_pr__pfet_01v8_lvt, in its own n-well", "W 2 um, L 2 um", "3.12 um by 3.35 um", "D, G, S"
+   "pfet_input", "sky130_fd_pr__pfet_01v8, in its own n-well", "W 5 um, L 0.5 um", "2.08 um by 6.40 um", "D, G, S"
    "ptap_piece", "p+ substrate tap, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
    "ntap_piece", "n+ tap in n-well, one contact to met1", "1.04 um by 0.41 um of diffusion", "1.04 um by 0.61 um", "B"
    "tap_corner", "p+ substrate tap, one contact to met1", "0.41 um by 0.41 um of diffusion", "0.61 um by 0.61 um", "B"
@@ -223,6 +224,8 @@ lib/instances.tcl lists every primitive that the project builds, and the primiti
    "ring_n_bare", "guard_ring, n, 4 by 3 pitches, 1 contact", "R", "bare n+ ring in its n-well, 33.9 um2"
    "ring_p_follower", "guard_ring, p, around follower_n, B joined", "D G S R", "follower_n in a p+ ring, 181.1 um2"
    "ring_n_pfet", "guard_ring, n, around check_pfet_long", "D G S B R", "n+ ring with its own well around a pfet in its own well, 157.2 um2"
+   "input_p", "mos_array, pfet_input, 390 leaves, 1 dummy, 10 rows", "D G S B", "input device M1 of the pad CSA, W 1950 um, 6735.9 um2"
+   "check_pfet_input", "mos_array, pfet_input, 1 leaf, no dummies", "D G S B", "pfet_input in a cell of its own (see Check views)"
    "mirror_p_legs", "mirror, pfet_long, 1 leaf per unit, units {2 4 4 2 1 2 2 2 4 8}, 2 dummies, diode gates", "IN OUT1 to OUT9 S B", "pfet sources of csa_bias: the two core branches, the start-up sense copy, the amplifier tail, the feed of the sinks and the outputs SINK, CASN, CONVEYOR and IB"
    "mirror_n_legs", "mirror, nfet_long, 1 leaf per unit, units {2 10 2 8 2 2}, 2 dummies, diode gates", "IN OUT1 to OUT5 S B", "nfet sinks of csa_bias: FOLLOW, REPLICA, IBCOPY, SOURCE and CASP"
    "driver_n", "mos_array, nfet_long, 8 leaves, 1 dummy", "D G S B", "driver of the gate line of csa_bias, and its start-up injector"

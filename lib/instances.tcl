@@ -54,6 +54,12 @@ gontile::guard_ring ring_n_bare -type n -width 4 -height 3
 gontile::guard_ring ring_p_follower -type p -cell follower_n -joined B
 gontile::guard_ring ring_n_pfet -type n -cell check_pfet_long
 
+# input device of the CSA
+# M1 leaf count of the pad variant, set by the sizing script to a multiple of the 10 rows
+set input_leaves 390
+gontile::check_device_leaf pfet_input
+gontile::mos_array input_p -leaf pfet_input -leaves $input_leaves -rows 10 -dummies 1
+
 # bias generator csa_bias
 gontile::mirror mirror_p_legs -leaf pfet_long -units {2 4 4 2 1 2 2 2 4 8} -dummies 2
 gontile::mirror mirror_n_legs -leaf nfet_long -units {2 10 2 8 2 2} -dummies 2
@@ -63,3 +69,25 @@ gontile::res_string res_start -leaf xres_unit -series 48 -dummies 1 -rows 2
 gontile::res_string res_start_tail -leaf xres_long -series 22 -dummies 1 -rows 2
 gontile::res_string res_141k -leaf xres_unit -series 9 -dummies 1 -rows 3
 gontile::res_string res_400k_tap -leaf xres_unit -series 26 -dummies 1 -rows 2 -taps 2
+
+# folded cascode of the CSA
+gontile::mos_array sink_n -leaf nfet_long -leaves 96 -rows 4 -dummies 1
+gontile::mos_array diode_n -leaf nfet_long -leaves 1 -dummies 1
+gontile::res_string res_298k -leaf xres_unit -series 19 -dummies 1
+gontile::mos_array cascode_n -leaf nfet_short -leaves 16 -rows 2 -dummies 1
+gontile::mos_array diode_n_short -leaf nfet_short -leaves 1 -dummies 1
+gontile::res_string res_628k -leaf xres_unit -series 40 -dummies 1 -rows 2
+gontile::mos_array array_p64 -leaf pfet_pair -leaves 64 -rows 4 -dummies 1
+gontile::mos_array diode_p4 -leaf pfet_pair -leaves 4 -dummies 1
+gontile::res_string res_8k -leaf xres_unit -series 1 -parallel 2 -dummies 1
+gontile::res_string res_345k -leaf xres_unit -series 22 -dummies 1 -rows 2
+
+# gate filters of the sink and the output source
+gontile::res_string res_3m -leaf xres_long -series 40 -dummies 1 -rows 2
+gontile::mos_array cap_n_filter -leaf nfet_long -leaves 140 -rows 7 -dummies 1
+gontile::mos_array cap_p_filter -leaf pfet_pair -leaves 140 -rows 7 -dummies 1
+
+# follower, its replica and the conveyor's load
+gontile::mos_array follower_long -leaf nfet_long -leaves 20 -rows 2 -dummies 1
+gontile::mos_array replica_long -leaf nfet_long -leaves 4 -dummies 1
+gontile::mirror mirror_n_load -leaf nfet_short -leaves 8 -units {1 1} -dummies 2

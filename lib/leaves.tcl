@@ -7,6 +7,7 @@ namespace eval gontile {
         nfet_short {model sky130_fd_pr__nfet_01v8 w 2 l 0.5 well p}
         pfet_long  {model sky130_fd_pr__pfet_01v8 w 1 l 4 well n}
         pfet_pair  {model sky130_fd_pr__pfet_01v8_lvt w 2 l 2 well n}
+        pfet_input {model sky130_fd_pr__pfet_01v8 w 5 l 0.5 well n}
     }
     variable tap_piece
     array set tap_piece {

@@ -1,15 +1,15 @@
 * loop gain of the amplifier of csa_bias, broken at the driver's gate
 
 vsupply vdd 0 {vdd}
-vsink sink 0 1.0
-vsource source 0 0.8
-vfollow follow 0 0.35
-vreplica replica 0 0.35
+vsink sink 0 1.12
+vsource source 0 1.12
+vfollow follow 0 0.34
+vreplica replica 0 0.34
 vconveyor conveyor 0 0.9
-vib ib 0 0.35
-vibcopy ibcopy 0 1.05
-vcasn casn 0 1.2
-vcasp casp 0 0.6
+vib ib 0 0.34
+vibcopy ibcopy 0 0.87
+vcasn casn 0 1.39
+vcasp casp 0 0.85
 
 * csa_bias with the driver's gate on a port of its own, BREAK, and the
 * amplifier's output on AMP; the rest

@@ -3,15 +3,15 @@
 vsupply vdd 0 dc {vdd}
 
 * consumers' voltages, as in the bias bench
-vsink sink 0 dc 1.0
-vsource source 0 dc 0.8
-vfollow follow 0 dc 0.35
-vreplica replica 0 dc 0.35
+vsink sink 0 dc 1.12
+vsource source 0 dc 1.12
+vfollow follow 0 dc 0.34
+vreplica replica 0 dc 0.34
 vconveyor conveyor 0 dc 0.9
-vib ib 0 dc 0.35
-vibcopy ibcopy 0 dc 1.05
-vcasn casn 0 dc 1.2
-vcasp casp 0 dc 0.6
+vib ib 0 dc 0.34
+vibcopy ibcopy 0 dc 0.87
+vcasn casn 0 dc 1.39
+vcasp casp 0 dc 0.85
 
 xdut sink source follow replica conveyor ib ibcopy casn casp vdd 0 csa_bias
 

@@ -13,15 +13,15 @@ LIMIT_MV = 50
 # Vsd - (Vsg - 0.5) for a pfet leaf, Vds - (Vgs - 0.5) for an nfet leaf
 LEGS_MV = {
     "margin_tail_mv": 300,  # 0.8 - (1.0 - 0.5), the tail held at 1.0 V
-    "margin_sink_mv": 500,  # 0.8 - (0.8 - 0.5)
-    "margin_casn_mv": 400,  # 0.6 - (0.7 - 0.5)
+    "margin_sink_mv": 500,  # 0.68 - (0.68 - 0.5)
+    "margin_casn_mv": 400,  # 0.41 - (0.51 - 0.5)
     "margin_conveyor_mv": 600,  # 0.9 - (0.8 - 0.5)
-    "margin_ib_mv": 700,  # 1.45 - (1.25 - 0.5)
-    "margin_follow_mv": 150,  # 0.35 - (0.7 - 0.5)
-    "margin_replica_mv": 200,  # 0.35 - (0.65 - 0.5)
-    "margin_ibcopy_mv": 800,  # 1.05 - (0.75 - 0.5)
-    "margin_source_mv": 350,  # 0.8 - (0.95 - 0.5)
-    "margin_casp_mv": 250,  # 0.6 - (0.85 - 0.5)
+    "margin_ib_mv": 700,  # 1.46 - (1.26 - 0.5)
+    "margin_follow_mv": 150,  # 0.34 - (0.69 - 0.5)
+    "margin_replica_mv": 200,  # 0.34 - (0.64 - 0.5)
+    "margin_ibcopy_mv": 800,  # 0.87 - (0.57 - 0.5)
+    "margin_source_mv": 350,  # 1.12 - (1.27 - 0.5)
+    "margin_casp_mv": 250,  # 0.85 - (1.1 - 0.5)
 }
 
 FIGURE = re.compile(r"^(\w+_mv) = (\S+)$")
@@ -146,7 +146,7 @@ class BiasSatCalibration(unittest.TestCase):
 
     def test_just_under_limit(self):
         figures, least = self.run_case("49")
-        # 0.35 - (0.801 - 0.5) on both REPLICA leaves
+        # 0.34 - (0.791 - 0.5) on both REPLICA leaves
         expected = {**LEGS_MV, "margin_replica_mv": 49, "sat_margin_mv": 49}
         self.check(figures, expected)
         self.assertEqual(least, ("xsinks.xm8", "replica"))
@@ -154,7 +154,7 @@ class BiasSatCalibration(unittest.TestCase):
 
     def test_just_over_limit(self):
         figures, least = self.run_case("51")
-        # 0.35 - (0.799 - 0.5) on both REPLICA leaves
+        # 0.34 - (0.789 - 0.5) on both REPLICA leaves
         expected = {**LEGS_MV, "margin_replica_mv": 51, "sat_margin_mv": 51}
         self.check(figures, expected)
         self.assertEqual(least, ("xsinks.xm8", "replica"))
@@ -166,7 +166,7 @@ class BiasSatCalibration(unittest.TestCase):
         expected = {
             **LEGS_MV,
             "margin_tail_mv": 80,  # 0.8 - (1.22 - 0.5)
-            "margin_casp_mv": 85,  # xm10 0.6 - (1.015 - 0.5), xm19 0.6 - (1.01 - 0.5) = 0.09
+            "margin_casp_mv": 85,  # xm10 0.85 - (1.265 - 0.5), xm19 0.85 - (1.26 - 0.5) = 0.09
             "sat_margin_mv": 80,
         }
         self.check(figures, expected)
@@ -177,7 +177,7 @@ class BiasSatCalibration(unittest.TestCase):
         expected = {
             **LEGS_MV,
             "margin_tail_mv": 90,  # 0.8 - (1.21 - 0.5)
-            "margin_casp_mv": 80,  # xm19 0.6 - (1.02 - 0.5), xm10 as in every leg
+            "margin_casp_mv": 80,  # xm19 0.85 - (1.27 - 0.5), xm10 as in every leg
             "sat_margin_mv": 80,
         }
         self.check(figures, expected)

@@ -92,7 +92,8 @@ BAD_CALLS = [
 
 
 NETLISTS = ("mirror_small", "array_small", "mirror_split", "mirror_common",
-            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs", "res_small", "pnp_1to8")
+            "pair_small", "pair_separate", "pair_cross", "mim_small", "mim_row", "mim_pairs", "res_small", "pnp_1to8",
+            "input_small")
 
 
 def make_copy(folder):
@@ -153,6 +154,7 @@ class SmallViews(unittest.TestCase):
                 "gontile::mim mim_pairs -rows 5 -columns 3 -used 7",
                 "gontile::res_string res_small -leaf xres_unit -series 3 -parallel 2 -dummies 1 -taps 1",
                 "gontile::pnp_cluster pnp_1to8 -leaf pnp_unit -pattern 3 -block 2 -dummies 1",
+                "gontile::mos_array input_small -leaf pfet_input -leaves 3 -dummies 1",
             )
         ]
         cls.built = Path(cls.folder.name) / "build" / "lib"
@@ -209,6 +211,61 @@ class SmallViews(unittest.TestCase):
 
     def test_pnp_netlist(self):
         self.compare_netlist("pnp_1to8")
+
+    def test_input_netlist(self):
+        self.compare_netlist("input_small")
+
+
+# forms of the CSA's instances that the small views above leave out
+CSA_CALLS = {
+    "array_pair_small": "gontile::mos_array array_pair_small -leaf pfet_pair -leaves 2 -dummies 1",
+    "array_short_rows": "gontile::mos_array array_short_rows -leaf nfet_short -leaves 4 -rows 2 -dummies 1",
+    "array_long_rows": "gontile::mos_array array_long_rows -leaf nfet_long -leaves 6 -rows 3 -dummies 1",
+    "res_rows_small": "gontile::res_string res_rows_small -leaf xres_long -series 4 -dummies 1 -rows 2",
+    "res_pair_small": "gontile::res_string res_pair_small -leaf xres_unit -series 1 -parallel 2 -dummies 1",
+    "mirror_short_small": "gontile::mirror mirror_short_small -leaf nfet_short -leaves 2 -units {1 1} -dummies 2",
+}
+
+
+class CsaViews(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        make_copy(cls.folder.name)
+        cls.messages = {name: run_generator(cls.folder.name, call) for name, call in CSA_CALLS.items()}
+        cls.built = Path(cls.folder.name) / "build" / "lib"
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def compare_netlist(self, name):
+        self.assertIsNone(self.messages[name])
+        for suffix in (".mag", ".lef"):
+            self.assertTrue((self.built / (name + suffix)).is_file(), name + suffix)
+        built = (self.built / f"{name}.spice").read_text().split("\n")
+        written = (CASES / f"{name}.spice").read_text().split("\n")
+        self.assertTrue(built[0].startswith("*"), built[0])
+        self.assertTrue(written[0].startswith("*"), written[0])
+        self.assertEqual(built[1:], written[1:])
+
+    def test_pair_leaf_array(self):
+        self.compare_netlist("array_pair_small")
+
+    def test_short_array_rows(self):
+        self.compare_netlist("array_short_rows")
+
+    def test_long_array_rows(self):
+        self.compare_netlist("array_long_rows")
+
+    def test_res_rows(self):
+        self.compare_netlist("res_rows_small")
+
+    def test_res_single_place(self):
+        self.compare_netlist("res_pair_small")
+
+    def test_short_mirror(self):
+        self.compare_netlist("mirror_short_small")
 
 
 if __name__ == "__main__":

@@ -7,10 +7,10 @@ xsinks FOLLOW REPLICA IBCOPY SOURCE CASP VSS standin_sinks
 
 .subckt standin_sources TAIL SINK CASN CONVEYOR IB S
 vtail S gate_tail dc 1.0
-vsink S gate_sink dc 0.8
-vcasn S gate_casn dc 0.7
+vsink S gate_sink dc 0.68
+vcasn S gate_casn dc 0.51
 vconveyor S gate_conveyor dc 0.8
-vib S gate_ib dc 1.25
+vib S gate_ib dc 1.26
 XM17 TAIL gate_tail S S standin_pfet
 XM10 SINK gate_sink S S standin_pfet
 XM24 SINK gate_sink S S standin_pfet
@@ -31,12 +31,12 @@ XM32 IB gate_ib S S standin_pfet
 .ends standin_sources
 
 .subckt standin_sinks FOLLOW REPLICA IBCOPY SOURCE CASP S
-vfollow gate_follow S dc 0.7
-vreplica gate_replica S dc 0.65
-vibcopy gate_ibcopy S dc 0.75
-vsource gate_source S dc 0.95
-vcasp gate_casp S dc 0.85
-vcasp_last gate_casp_last S dc 0.85
+vfollow gate_follow S dc 0.69
+vreplica gate_replica S dc 0.64
+vibcopy gate_ibcopy S dc 0.57
+vsource gate_source S dc 1.27
+vcasp gate_casp S dc 1.1
+vcasp_last gate_casp_last S dc 1.1
 XM2 FOLLOW gate_follow S S standin_nfet
 XM4 FOLLOW gate_follow S S standin_nfet
 XM7 FOLLOW gate_follow S S standin_nfet

@@ -1,0 +1,86 @@
+* supply current, output baseline and power-up of the CSA
+
+* the supply rises from zero; the control section sets the ramp
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* the detector on IN and the load on OUT, 10 pF and 1 pF unless a row sets them
+.param cdet = 10p
+.param cload = 1p
+cdet in 0 {cdet}
+cload out 0 {cload}
+
+xdut in out vdd 0 csa
+
+* the set supply, for the control section
+.csparam vdd_set = 'vdd'
+
+* temper is the circuit temperature in degrees C, as set by .temp
+btemp temp_c 0 v = temper
+
+.control
+* the quiescent point is the end of a slow power-up, the supply ramped
+* over 0.5 ms and held to 1.5 ms, because ngspice's .op lands on false
+* roots of the res_xhigh_po body model here (at tt with res_8k's node near
+* -6e7 V and the supply current within 0.4 % of the true one)
+let ramp = vector(4)
+let ramp[0] = 0
+let ramp[1] = 0
+let ramp[2] = 0.5m
+let ramp[3] = vdd_set
+alter @vsupply[pwl] = ramp
+tran 5u 1.5m 0 5u
+let last = length(time) - 1
+
+* a point at the wrong supply or with a port or a node of the feedback
+* network outside the rails is no operating point, and the run is voided
+if abs(v(vdd)[last] - vdd_set) > 1m
+  echo "the slow power-up did not end at the set supply"
+  let voided = no_such_vector
+end
+foreach node in in out xdut.x xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
+  if v($node)[last] < -0.1
+    echo "the quiescent point put $node below ground"
+    let voided = no_such_vector
+  end
+  if v($node)[last] > vdd_set + 0.1
+    echo "the quiescent point put $node above the supply"
+    let voided = no_such_vector
+  end
+end
+
+let temp_c = v(temp_c)[last]
+print temp_c
+
+* every current of the CSA is set by res_xhigh_po strings, whose body
+* coefficient in the combined models ngspice does not apply
+let dt = temp_c - 25
+let k_t = 1 - 2.47e-3 * dt + 2.7e-6 * dt * dt
+let idd_ua = -1e6 * i(vsupply)[last]
+let idd_tc_ua = idd_ua / k_t
+let baseline_v = v(out)[last]
+print idd_ua idd_tc_ua k_t baseline_v
+
+* nodes of the feedback network and the folding node
+let in_v = v(in)[last]
+let x_v = v(xdut.x)[last]
+let ref_v = v(xdut.ref)[last]
+let f_v = v(xdut.f)[last]
+print in_v x_v ref_v f_v
+
+* the quiescent plot, whose vectors the power-up figures read in full
+set quiet_plot = $curplot
+
+* power-up: the supply ramped in 10 us, then a hold of 1.5 ms with steps of
+* at most 5 us. IN settles only through the feedback legs and the gate
+* filters need about 0.1 ms, so the hold is long against both
+let ramp[2] = 10u
+alter @vsupply[pwl] = ramp
+tran 5u 1.5m 0 5u
+let last = length(time) - 1
+let idd_end_ua = -1e6 * i(vsupply)[last]
+let baseline_end_v = v(out)[last]
+let idd_ramp_pct = 100 * abs(idd_end_ua - {$quiet_plot}.idd_ua) / {$quiet_plot}.idd_ua
+let baseline_ramp_mv = 1000 * abs(baseline_end_v - {$quiet_plot}.baseline_v)
+print idd_end_ua baseline_end_v idd_ramp_pct baseline_ramp_mv
+.endc
+.end

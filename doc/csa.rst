@@ -1,0 +1,155 @@
+csa (pad variant)
+=================
+
+csa is the charge-sensitive amplifier of the pad variant: a folded cascode with one wide pfet input device, closed by a 1 pF MiM feedback capacitor and an active feedback resistor, and biased by csa_bias. The schematic is blocks/csa/csa.spice. Every device in it is an instance of lib/instances.tcl, signed off standalone in the primitives configuration, so the layout step only places and routes.
+
+Ports
+-----
+
+.. csv-table::
+   :header-rows: 1
+
+   "Port", "Direction", "Function"
+   "IN", "input", "detector node and feedback summing node, about 0.93 V at tt"
+   "OUT", "output", "charge-step output, baseline near 1.05 V"
+   "VDD", "supply", "1.8 V"
+   "VSS", "supply", "ground and substrate"
+
+Circuit
+-------
+
+.. csv-table::
+   :header-rows: 1
+
+   "Instances", "Cells", "Function"
+   "xbias", "csa_bias", "reference current and the bias legs (doc/bias.rst)"
+   "xinput", "input_p", "M1, 390 pfet_input leaves of W 5 um L 0.5 um, W 1950 um, from VDD to the folding node F"
+   "xsink, xsink_deg", "sink_n, res_3k", "folding sink, 96 nfet_long leaves over 3.14 kOhm"
+   "xsink_diode, xsink_diode_deg", "diode_n, res_298k", "the sink's diode, one leaf over 95 times the sink's degeneration, fed by SINK"
+   "xsink_filter, xsink_cap", "res_3m, cap_n_filter", "gate filter of the sink, 3.0 MOhm and 140 nfet_long leaves as a MOS capacitor"
+   "xcascode_n", "cascode_n", "nfet cascode from OUT to F, 16 nfet_short leaves"
+   "xcasn_diode, xcasn_res", "diode_n_short, res_628k", "gate of the nfet cascode, one nfet_short diode over 40 segments, fed by CASN"
+   "xsource_p, xsource_deg", "array_p64, res_8k", "output-branch source, 64 pfet_pair leaves under 7.85 kOhm"
+   "xsource_diode, xsource_diode_deg", "diode_p4, res_125k", "the source's diode, four leaves under 16 times the degeneration, fed by SOURCE"
+   "xsource_filter, xsource_cap", "res_3m, cap_p_filter", "gate filter of the source, 3.0 MOhm and 140 pfet_pair leaves to VDD"
+   "xcascode_p", "array_p64", "pfet cascode from the source to OUT, 64 pfet_pair leaves"
+   "xcasp_diode, xcasp_res", "diode_p4, res_345k", "gate of the pfet cascode, a four-leaf pfet_pair diode under 22 segments, fed by CASP"
+   "xcf", "mim_1p", "Cf, bottom plate on OUT"
+   "xfollower", "follower_long", "follower from OUT to B, 20 nfet_long leaves, biased by FOLLOW"
+   "xrs", "res_50k", "Rs from B to X"
+   "xref_divider, xreplica", "res_ref, replica_long", "REF: the replica follower, 4 nfet_long leaves, a fifth of the follower, on the 1.05 V tap, biased by REPLICA"
+   "xconveyor, xconveyor_load", "pair_p_conveyor, mirror_n_load", "conveyor amplifier comparing X with REF, its tail fed by CONVEYOR"
+   "xdivider_n, xdivider_p", "mirror_n_20to1, mirror_p_20to1", "MO, the 20-unit side of the nfet divider with its drain on X, then the pfet divider into IN"
+   "xcompensation_p, xcompensation_n", "mirror_p_20to1, mirror_n_20to1", "compensation leg, Ib/400 out of IN, fed by IBCOPY"
+
+The folding node F is set by the nfet cascode's gate, one nfet_short diode at 1 uA over 40 segments (0.64 V), at the same current density as the 16-leaf cascode at 16 uA, which puts F near 0.64 V at every corner. The pfet cascode's gate is set the same way from VDD through 22 segments, which puts the source's drain near 1.45 V. OUT can then swing from about 0.72 V to about 1.35 V. The pfet sources and cascodes use pfet_pair leaves (pfet_01v8_lvt) at a quarter of a microampere each, because a pfet_long leaf needs about 1.36 V of Vsg at 1 uA, and 16 pfet_pair leaves at 1 uA each left the source 29 mV from the triode region at tt and in it at the hot corners (the first run of the saturation deck).
+
+The sink and the source are mirrored from one-leaf diodes with the same degeneration scaled by the ratio, and their gates are fed through 3 MOhm and a MOS capacitor, a corner near 10 kHz. The noise bench is to set the corner.
+
+Quiescent point
+---------------
+
+The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1.5 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. The start-up figures compare it with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+
+The figures below are from ``signoff sim signoff/csa_pad.toml supply``, the library cells as extracted.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "idd_ua", "idd_tc_ua", "baseline_v", "IN (V)", "X (V)", "REF (V)", "F (V)", "idd_ramp_pct", "baseline_ramp_mv", "sat_margin_mv", "set by"
+   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.022", "0.13", "113.7", "output source"
+   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.013", "0.20", "60.0", "CASN leg of csa_bias"
+   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.012", "0.04", "67.8", "output source"
+   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.086", "0.04", "104.9", "CASN leg of csa_bias"
+   "ff_hot", "107.1", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.002", "0.01", "58.7", "output source"
+
+sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.02 mV of the output source.
+
+The 40-sample run at tt (``signoff sim signoff/csa_pad.toml supply --samples 40 --corner tt``) gives:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Figure", "Mean", "Sigma", "Least", "Greatest"
+   "idd_ua", "126.1", "3.87", "118.3", "133.7"
+   "idd_tc_ua", "126.7", "3.89", "118.9", "134.4"
+   "baseline_v", "1.052", "0.0117", "1.023", "1.081"
+   "idd_ramp_pct", "0.024", "0.020", "0.000", "0.075"
+   "baseline_ramp_mv", "0.13", "0.05", "0.00", "0.30"
+   "X (V)", "0.342", "0.0031", "0.336", "0.349"
+   "REF (V)", "0.343", "0.0024", "0.337", "0.348"
+
+The baseline's sigma of 11.7 mV puts its three-sigma spread at 35 mV, against the 20 mV of the stretch row baseline_mc. The mismatch rows and the divider chains' share of it are the subject of a later step.
+
+Branch currents
+---------------
+
+Currents at tt from the operating point of the devices (``signoff sim study/csa.toml op --schematic --corner tt``) and from the bias bench, against the plan's table. Their sum, 126.8 uA, is the supply bench's idd_ua at tt.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Branch", "Plan (uA)", "Schematic at tt (uA)"
+   "input device M1", "80", "80.4"
+   "output branch", "16", "16.4"
+   "follower and its replica", "6", "6.08"
+   "bias core, amplifier and start-up", "10", "8.03"
+   "cascode bias legs (CASN, CASP)", "6", "2.05"
+   "diodes of the sink and the output source (SINK, SOURCE)", "", "2.07"
+   "conveyor amplifier, Ib and its compensation copy", "9", "10.30"
+   "second stages of the divider and compensation legs", "", "0.43"
+   "REF divider", "1", "1.00"
+   "total", "128", "126.8"
+
+Operating point at tt
+---------------------
+
+One leaf of each instance at tt (``signoff sim study/csa.toml op --schematic --corner tt``), magnitudes for pfets.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Device", "Leaves", "Vgs (V)", "Vds (V)", "Vdsat (V)", "gm (uS)", "Id (uA)"
+   "M1", "390", "0.864", "1.161", "0.052", "3.58", "0.206"
+   "folding sink", "96", "0.811", "0.334", "0.184", "10.0", "1.008"
+   "sink diode", "1", "0.810", "0.810", "0.184", "10.2", "1.022"
+   "nfet cascode", "16", "0.751", "0.413", "0.065", "21.6", "1.024"
+   "CASN diode", "1", "0.749", "0.749", "0.064", "21.5", "1.017"
+   "output source", "64", "0.548", "0.228", "0.115", "3.33", "0.256"
+   "source diode", "4", "0.545", "0.545", "0.112", "3.46", "0.262"
+   "pfet cascode", "64", "0.596", "0.390", "0.111", "3.52", "0.256"
+   "CASP diode", "4", "0.595", "0.595", "0.110", "3.55", "0.258"
+   "follower", "20", "0.709", "1.457", "0.102", "4.25", "0.254"
+   "replica", "4", "0.708", "1.458", "0.102", "4.22", "0.252"
+   "conveyor pair, X side", "48", "0.557", "0.369", "0.052", "0.414", "0.0214"
+   "conveyor pair, REF side", "48", "0.557", "0.392", "0.052", "0.412", "0.0213"
+   "conveyor load, diode", "8", "0.530", "0.530", "0.044", "2.96", "0.128"
+   "conveyor load, output", "8", "0.530", "0.507", "0.044", "2.95", "0.128"
+   "MO", "240", "0.507", "0.342", "0.048", "0.397", "0.0173"
+   "nfet divider output", "12", "0.507", "1.042", "0.048", "0.424", "0.0187"
+   "pfet divider diode", "240", "0.758", "0.758", "0.042", "0.0174", "0.00093"
+   "pfet divider output", "12", "0.758", "0.864", "0.042", "0.0175", "0.00094"
+   "compensation pfet diode", "240", "0.927", "0.927", "0.062", "0.287", "0.0173"
+   "compensation pfet output", "12", "0.927", "1.418", "0.062", "0.289", "0.0175"
+   "compensation nfet diode", "240", "0.382", "0.382", "0.040", "0.0219", "0.00087"
+   "compensation nfet output", "12", "0.382", "0.936", "0.040", "0.0235", "0.00094"
+
+M1's gate capacitance at this point is 3.27 pF (cgg of one leaf times 390), against the 3.3 pF of the rule Cin = Cdet/3 for 10 pF (Gasplex paper, section 3). The gate filters' MOS capacitors give 4.24 pF on the sink's gate and 3.38 pF on the source's, corners of 12.5 and 15.6 kHz with 3.0 MOhm.
+
+Rows
+----
+
+The locked row idd and the project's row idd_tc are judged in signoff/csa_pad.toml on the schematic, and their layout items stand under the locked pending row csa_pad:spec:idd*. The rows baseline, csa_startup, csa_startup_baseline and csa_startup_mc wait in signoff/csa_rows.toml for the layout of csa, for the reason given for the rows of csa_bias (doc/bias.rst, Rows), and tests/test_csa_rows.py holds the bench to them meanwhile.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Row", "Figure", "Limit"
+   "idd", "idd_ua", "at most 150 uA at the five corners (locked)"
+   "idd_tc", "idd_tc_ua", "at most 150 uA at the five corners"
+   "baseline", "baseline_v", "1.0 to 1.1 V at the five corners"
+   "csa_startup", "idd_ramp_pct", "at most 1 at the five corners"
+   "csa_startup_baseline", "baseline_ramp_mv", "at most 5 at the five corners"
+   "csa_startup_mc", "idd_ramp_pct", "at most 1 in each of 40 samples"
+
+One run of the supply bench takes about 70 s on one core.

@@ -1,0 +1,13 @@
+* ideal csa drawing 100 uA, OUT at 1.09 V
+.subckt csa IN OUT VDD VSS
+idd VDD VSS dc 100u
+vout OUT VSS dc 1.09
+vx x VSS dc 0.36
+vref ref VSS dc 0.35
+vf f VSS dc 0.64
+vp p VSS dc 1.2
+vsink sink_s VSS dc 0.15
+vsource source_s VSS dc 1.6
+vhold hold VSS dc 0.85
+rin IN hold 1meg
+.ends csa

@@ -1,0 +1,86 @@
+import re
+import subprocess
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+from calibration import ROOT
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SAMPLES = 40
+
+
+def rows():
+    with open(ROOT / "signoff/csa_rows.toml", "rb") as file:
+        return tomllib.load(file)["spec"]
+
+
+def run(extra):
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run(
+            ["signoff", "sim", "signoff/csa_pad.toml", "supply", "-j", "4", "--out", folder, *extra],
+            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800,
+        )
+        logs = {path.parent.name: path.read_text() for path in Path(folder, "spec", "supply").glob("*/run.log")}
+    return result, logs
+
+
+def figures(text, names):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise AssertionError(f"{name} is printed {len(values)} times")
+        found[name] = float(values[0])
+    return found
+
+
+def misses(row, value):
+    if "min" in row and not value >= row["min"]:
+        return True
+    return "max" in row and not value <= row["max"]
+
+
+# the rows of csa on its schematic, the library cells as extracted, until csa
+# is laid out and the rows join signoff/csa_pad.toml
+class CsaRows(unittest.TestCase):
+    def check(self, runs, selected):
+        for row in selected:
+            name = row["figure"].split(".", 1)[1]
+            with self.subTest(row=row["name"]):
+                for where, text in sorted(runs.items()):
+                    value = figures(text, [name])[name]
+                    self.assertFalse(misses(row, value), f"{row['name']} at {where}: {name} = {value}")
+
+    def test_corners(self):
+        result, logs = run([])
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(sorted(logs), sorted(CORNERS))
+        self.check(logs, [row for row in rows() if "samples" not in row])
+
+    def test_samples(self):
+        result, logs = run(["--samples", str(SAMPLES), "--corner", "tt"])
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(sorted(logs), sorted(f"tt_sample_{number}" for number in range(1, SAMPLES + 1)))
+        selected = [row for row in rows() if row.get("samples") == SAMPLES]
+        self.assertEqual(sorted(row["name"] for row in selected), ["csa_startup_mc"])
+        self.check(logs, selected)
+
+
+# the judgement of a figure against a row, on values just past each limit
+class RowLimits(unittest.TestCase):
+    def test_limits(self):
+        by_name = {row["name"]: row for row in rows()}
+        self.assertTrue(misses(by_name["baseline"], 0.999))
+        self.assertTrue(misses(by_name["baseline"], 1.101))
+        self.assertFalse(misses(by_name["baseline"], 1.05))
+        self.assertTrue(misses(by_name["csa_startup"], 1.01))
+        self.assertFalse(misses(by_name["csa_startup"], 0.99))
+        self.assertTrue(misses(by_name["csa_startup_baseline"], 5.01))
+        self.assertFalse(misses(by_name["csa_startup_baseline"], 4.99))
+        self.assertTrue(misses(by_name["baseline"], float("nan")))
+
+
+if __name__ == "__main__":
+    unittest.main()

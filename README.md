@@ -6,14 +6,14 @@ gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn
 |---|---|
 | leaf/ | hand-drawn leaf cells |
 | lib/ | generator procs, lib/instances.tcl lists every instance built |
-| blocks/ | schematics of the blocks, blocks/csa/bias.spice for the bias generator csa_bias |
+| blocks/ | schematics of the blocks: blocks/csa/csa.spice for the pad CSA and blocks/csa/bias.spice for its bias generator csa_bias |
 | bench/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | views/ | committed SPICE and LEF views of every instance |
 | tests/ | unit and calibration tests, tests/cases/ for inputs written here |
-| doc/ | primitive manual, datasheet of csa_bias and design review |
+| doc/ | primitive manual, datasheets of csa and csa_bias, and design review |
 | rules/ | layout rule scripts, the guard ring check |
-| study/ | configurations of runs made by hand outside CI, such as the passive corners, the loop and saturation of csa_bias |
+| study/ | configurations of runs made by hand outside CI, such as the passive corners, the loop and saturation of csa_bias, and the saturation and operating point of csa |
 
 ## Tools
 
@@ -23,6 +23,6 @@ The build needs Magic, netgen, ngspice, KLayout, Python 3 with KLayout's module 
 
 `make` builds every leaf check view and every primitive of lib/instances.tcl into build/lib/.
 
-`make test` builds, runs the unit and calibration tests, checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. The rows of csa_bias wait in signoff/csa_bias_rows.toml until csa_bias is laid out, and tests/test_bias_rows.py holds its bench to them meanwhile. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make test` builds, runs the unit and calibration tests, checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. The rows of csa_bias and csa that the locked pending list cannot hold before their layouts exist wait in signoff/csa_bias_rows.toml and signoff/csa_rows.toml, and tests/test_bias_rows.py and tests/test_csa_rows.py hold the benches to them meanwhile. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 After a change to a generator or an instance, copy the rebuilt views into views/ (`cp build/lib/*.spice build/lib/*.lef views/`) so that the rebuilt check holds.
