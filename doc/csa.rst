@@ -42,9 +42,9 @@ Circuit
    "xdivider_n, xdivider_p", "mirror_n_20to1, mirror_p_20to1", "MO, the 20-unit side of the nfet divider with its drain on X, then the pfet divider into IN"
    "xcompensation_p, xcompensation_n", "mirror_p_20to1, mirror_n_20to1", "compensation leg, Ib/400 out of IN, fed by IBCOPY"
 
-The folding node F is set by the nfet cascode's gate, one nfet_short diode at 1 uA over 40 segments (0.64 V), at the same current density as the 16-leaf cascode at 16 uA, which puts F near 0.64 V at every corner. The pfet cascode's gate is set the same way from VDD through 22 segments, which puts the source's drain near 1.45 V. OUT can then swing from about 0.72 V to about 1.35 V. The pfet sources and cascodes use pfet_pair leaves (pfet_01v8_lvt) at a quarter of a microampere each, because a pfet_long leaf needs about 1.36 V of Vsg at 1 uA, and 16 pfet_pair leaves at 1 uA each left the source 29 mV from the triode region at tt and in it at the hot corners (the first run of the saturation deck).
+The folding node F is set by the nfet cascode's gate, one nfet_short diode at 1 uA over 40 segments (0.64 V), at the same current density as the 16-leaf cascode at 16 uA, which puts F at 0.54 to 0.70 V over the corners. The pfet cascode's gate is set the same way from VDD through 22 segments, which puts the source's drain near 1.45 V. By estimate OUT can then swing from about 0.72 V to about 1.35 V. The pfet sources and cascodes use pfet_pair leaves (pfet_01v8_lvt) at a quarter of a microampere each, because a pfet_long leaf needs about 1.36 V of Vsg at 1 uA, and 16 pfet_pair leaves at 1 uA each left the source 29 mV from the triode region at tt and in it at the hot corners (the first run of the saturation deck).
 
-The sink and the source are mirrored from one-leaf diodes with the same degeneration scaled by the ratio, and their gates are fed through 3 MOhm and a MOS capacitor, a corner near 10 kHz. The noise bench is to set the corner.
+The sink is mirrored from a one-leaf diode and the source from a four-leaf one, each with its degeneration scaled by the ratio, and their gates are fed through 3 MOhm and a MOS capacitor, corners of 12.5 and 15.6 kHz at tt. The noise bench is to set the corners.
 
 Quiescent point
 ---------------
