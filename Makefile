@@ -3,6 +3,8 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS = primitives csa_pad
+# a transient of the whole CSA holds about 2 GB, so runs are capped
+JOBS ?= 6
 
 LEAVES = $(wildcard leaf/*.mag)
 SOURCES = $(wildcard lib/*.tcl)
@@ -37,7 +39,7 @@ unit:
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml || status=1; \
+		signoff run -j $(JOBS) signoff/$$config.toml || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -53,8 +53,9 @@ class CsaRows(unittest.TestCase):
                     value = figures(text, [name])[name]
                     self.assertFalse(misses(row, value), f"{row['name']} at {where}: {name} = {value}")
 
+    # without --samples 0 signoff sim also runs the bench's mismatch samples
     def test_corners(self):
-        result, logs = run([])
+        result, logs = run(["--samples", "0"])
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(sorted(logs), sorted(CORNERS))
         self.check(logs, [row for row in rows() if "samples" not in row])
