@@ -63,6 +63,9 @@ class CsaRows(unittest.TestCase):
     def test_samples(self):
         result, logs = run(["--samples", str(SAMPLES), "--corner", "tt"])
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+        # a row without samples in the configuration adds the nominal run
+        logs = {where: text for where, text in logs.items() if "_sample_" in where}
         self.assertEqual(sorted(logs), sorted(f"tt_sample_{number}" for number in range(1, SAMPLES + 1)))
         selected = [row for row in rows() if row.get("samples") == SAMPLES]
         self.assertEqual(sorted(row["name"] for row in selected), ["csa_startup_mc"])
