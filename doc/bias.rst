@@ -72,7 +72,7 @@ The bench bench/bias.sp prints iref_ua as twice the SINK current and iref_tc_ua 
 
 sat_margin_mv is the least Vds - Vdsat over the amplifier's tail and every leaf of every output, from device probes on the schematic (``signoff sim study/bias.toml sat --schematic``). The two CASN leaves tie, and the deck names the first leaf probed. The amplifier's tail keeps 222.2 mV at ss_cold. In the CSA itself CASN sits at 1.53 V at ss_cold, and its margin there is 60 mV (doc/csa.rst). At 1.62 V the least margin is 74.8 mV on the tail at ss_cold and 186.9 mV on CASN at ff_hot (``--at vdd=1.62``). The pair itself keeps 133 mV at ff_hot and 105 mV at ff_hot on 1.62 V between its Vsd and Vdsat (a one-off .op probe of the schematic, not committed).
 
-The scaled figure is checked against a second simulation in tests/test_bias_copies.py. A copy with the l of every res_xhigh_po segment multiplied by k(125 C) = 0.780 gives iref 2.235 uA at ss_hot, 1.4 % above the bench's 2.205 uA. Copies scaled with the wrong sign of tc1 or with tc1 doubled land 40 % and 52 % off.
+The scaled figure is checked against a second simulation in tests/test_bias_copies.py. A copy with the l of every res_xhigh_po segment multiplied by k(125 C) = 0.780 gives iref 2.233 uA at ss_hot, 1.4 % above the bench's 2.203 uA. Copies scaled with the wrong sign of tc1 or with tc1 doubled land 40 % and 52 % off.
 
 Mismatch
 --------
@@ -116,11 +116,11 @@ tests/test_bias_copies.py runs the bench on copies of csa_bias with the start-up
    :header-rows: 1
 
    "Copy", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"
-   "no start-up leg", "voided", ".op 0.635 uA, ramp ends at 0, 100 %", ".op normal, ramp ends at 0, 100 %", "voided", "voided"
+   "no start-up leg", "voided", ".op 0.634 uA, ramp ends at 0, 100 %", ".op normal, ramp ends at 0, 100 %", "voided", "voided"
    "released on current, one res_start_tail", "normal, 0.006 %", "voided", "normal, 0.005 %", "voided", "normal, 0.012 %"
    "released on current, three res_start_tail in series", "voided", "not run", "not run", "not run", "not run"
 
-The leg released on the reference's current through one res_start_tail lets go only when its sense copy nears the normal current, when the pnps already conduct, so its ramps end normal. With three in series it lets go at a third of that current. In an earlier form of the bench, whose .op used gmin stepping, that copy ended the ramp at 0.63 uA at tt, and a longer direct ngspice run reached the normal current only after about 5 ms, a slow drift out of the low-current state rather than a lock. The .op of the copy without the leg at ss_cold, 0.635 uA and a third of the normal current, shows that a low-current solution exists. A .nodeset of the gate line at VDD and of a and b at 0 V did not hold the .op of that copy in the zero-current state, which stays as an expected failure. With 10 Gohm from every node to ground the zero-current state becomes the copy's .op, while csa_bias keeps its normal one.
+The leg released on the reference's current through one res_start_tail lets go only when its sense copy nears the normal current, when the pnps already conduct, so its ramps end normal. With three in series it lets go at a third of that current. In an earlier form of the bench, whose .op used gmin stepping, that copy ended the ramp at 0.63 uA at tt, and a longer direct ngspice run reached the normal current only after about 5 ms, a slow drift out of the low-current state rather than a lock. The .op of the copy without the leg at ss_cold, 0.634 uA and a third of the normal current, shows that a low-current solution exists. A .nodeset of the gate line at VDD and of a and b at 0 V did not hold the .op of that copy in the zero-current state, which stays as an expected failure. With 10 Gohm from every node to ground the zero-current state becomes the copy's .op, while csa_bias keeps its normal one.
 
 Crossings
 ---------
