@@ -1,6 +1,7 @@
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,3 +29,17 @@ def simulate(config, bench, unit, defines, extra=()):
             raise AssertionError(f"unread figure line in run.log: {line}")
         figures.setdefault(found.group(1), []).append(float(found.group(2)))
     return result.returncode, result.stdout + result.stderr, figures
+
+
+def row(name, config="signoff/csa_pad.toml"):
+    """The one row of this name in a sign-off configuration and the limits file that it includes."""
+    with open(ROOT / config, "rb") as file:
+        entries = tomllib.load(file)
+    rows = entries.get("spec", [])
+    if "include" in entries:
+        with open(ROOT / entries["include"], "rb") as file:
+            rows = rows + tomllib.load(file).get("spec", [])
+    rows = [entry for entry in rows if entry["name"] == name]
+    if len(rows) != 1:
+        raise AssertionError(f"{config} holds {len(rows)} rows named {name}")
+    return rows[0]

@@ -1,8 +1,7 @@
 import re
-import tomllib
 import unittest
 
-from calibration import ROOT, simulate as run_bench
+from calibration import ROOT, row, simulate as run_bench
 
 # k(T) of the bench at 27 C, 1 - 2.47e-3 * 2 + 2.7e-6 * 2 * 2
 K_27 = 0.9950708
@@ -10,14 +9,6 @@ K_27 = 0.9950708
 
 def simulate(case, unit):
     return run_bench("tests/bias_calibration.toml", "bias", unit, {"case": case})
-
-
-def row(name):
-    with open(ROOT / "signoff/csa_bias_rows.toml", "rb") as file:
-        rows = [entry for entry in tomllib.load(file)["spec"] if entry["name"] == name]
-    if len(rows) != 1:
-        raise AssertionError(f"signoff/csa_bias_rows.toml holds {len(rows)} rows named {name}")
-    return rows[0]
 
 
 def summary(output):

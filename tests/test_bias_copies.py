@@ -6,6 +6,8 @@ import tomllib
 import unittest
 from pathlib import Path
 
+from calibration import row
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = Path("build/tests/bias_copies")
 
@@ -48,14 +50,6 @@ schematic = "{schematic}"
 
 def k_t(temp, tc1=-2.47e-3, tc2=2.7e-6):
     return 1 + tc1 * (temp - 25) + tc2 * (temp - 25) ** 2
-
-
-def row(name):
-    with open(ROOT / "signoff/csa_bias_rows.toml", "rb") as file:
-        rows = [entry for entry in tomllib.load(file)["spec"] if entry["name"] == name]
-    if len(rows) != 1:
-        raise AssertionError(f"signoff/csa_bias_rows.toml holds {len(rows)} rows named {name}")
-    return rows[0]
 
 
 def scaled(cell, factor):

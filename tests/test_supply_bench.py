@@ -1,28 +1,14 @@
 import re
-import tomllib
 import unittest
 
-from calibration import ROOT, simulate as run_bench
+from calibration import ROOT, row, simulate as run_bench
 
 # k(T) of the bench at 27 C, 1 - 2.47e-3 * 2 + 2.7e-6 * 2 * 2
 K_27 = 0.9950708
 
-ROW_FILES = ["signoff/csa_pad.limits.toml", "signoff/csa_rows.toml", "signoff/csa_pad.toml"]
-
 
 def simulate(case, unit):
     return run_bench("tests/supply_calibration.toml", "supply", unit, {"case": case})
-
-
-def row(name):
-    rows = []
-    for path in ROW_FILES:
-        if (ROOT / path).is_file():
-            with open(ROOT / path, "rb") as file:
-                rows += [entry for entry in tomllib.load(file).get("spec", []) if entry["name"] == name]
-    if len(rows) != 1:
-        raise AssertionError(f"{', '.join(ROW_FILES)} hold {len(rows)} rows named {name}")
-    return rows[0]
 
 
 def holds(limits, value):
