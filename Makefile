@@ -5,11 +5,14 @@ PYTHON_EXE ?= python3
 CONFIGS = primitives csa_pad
 # a transient of the whole CSA holds about 2 GB, so runs are capped
 JOBS ?= 6
+# test modules run side by side, some of them with simulations of their own
+UNIT_JOBS ?= 4
+UNIT_TESTS = $(sort $(patsubst tests/%.py,%,$(wildcard tests/test_*.py)))
 
 LEAVES = $(wildcard leaf/*.mag)
 SOURCES = $(wildcard lib/*.tcl)
 
-.PHONY: all test unit rings signoff clean
+.PHONY: all test unit rings signoff clean $(UNIT_TESTS)
 
 all: build/lib/.done
 
@@ -34,7 +37,13 @@ rings: all
 	exit $$status
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	@$(MAKE) --no-print-directory -k -j $(UNIT_JOBS) --output-sync=target $(UNIT_TESTS)
+
+$(UNIT_TESTS): all
+	@start=$$(date +%s); \
+	cd tests && $(PYTHON) -m unittest -v $@; status=$$?; \
+	echo "$@: $$(($$(date +%s) - start)) s"; \
+	exit $$status
 
 signoff:
 	@status=0; \

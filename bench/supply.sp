@@ -19,7 +19,7 @@ btemp temp_c 0 v = temper
 
 .control
 * the quiescent point is the end of a slow power-up, the supply ramped
-* over 0.5 ms and held to 1.5 ms, because ngspice's .op lands on false
+* over 0.5 ms and held to 1 ms, because ngspice's .op lands on false
 * roots of the res_xhigh_po body model here (at tt with res_8k's node near
 * -6e7 V and the supply current within 0.4 % of the true one)
 let ramp = vector(4)
@@ -28,7 +28,7 @@ let ramp[1] = 0
 let ramp[2] = 0.5m
 let ramp[3] = vdd_set
 alter @vsupply[pwl] = ramp
-tran 5u 1.5m 0 5u
+tran 5u 1m 0 5u
 let last = length(time) - 1
 
 * a point at the wrong supply or with a port or a node of the feedback

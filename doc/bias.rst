@@ -93,17 +93,17 @@ iref_ua is read on the SINK leg, so its sigma holds that leg's two leaves as wel
 Rows
 ----
 
-signoff judges every row of a cell on its layout, and the locked pending list takes no new row for the layout item of a cell that is not laid out yet. The five rows of csa_bias therefore wait in signoff/csa_bias_rows.toml and join signoff/csa_pad.toml with the layout of csa_bias. Until then tests/test_bias_rows.py runs the bench through ``signoff sim`` at the five corners and in 40 samples and holds each figure to its row.
+The five rows of csa_bias stand in signoff/csa_pad.toml with ``cell = "csa_bias"``. signoff judges a row on the cell's layout, so until csa_bias is laid out ``signoff run signoff/csa_pad.toml`` judges each of them on the schematic as the item ROW/schematic (spec:ib_rs_mc/schematic, for example), with the library cells as extracted, and the layout item ROW stands on signoff/pending.
 
 .. csv-table::
    :header-rows: 1
 
-   "Row", "Figure", "Limit"
-   "bias_iref_tc", "iref_tc_ua", "1.854 to 2.266 uA (2.06 uA within 10 %) at the five corners"
-   "ib_rs", "ib_rs_mv", "at least 150 at the five corners"
-   "ib_rs_mc", "ib_rs_mv", "at least 150 in each of 40 samples"
-   "bias_startup", "startup_error_pct", "at most 1 at the five corners"
-   "bias_startup_mc", "startup_error_pct", "at most 1 in each of 40 samples"
+   "Row", "Figure", "Limit", "Judged as"
+   "bias_iref_tc", "iref_tc_ua", "1.854 to 2.266 uA (2.06 uA within 10 %) at the five corners", "spec:bias_iref_tc/schematic"
+   "ib_rs", "ib_rs_mv", "at least 150 at the five corners", "spec:ib_rs/schematic"
+   "ib_rs_mc", "ib_rs_mv", "at least 150 in each of 40 samples", "spec:ib_rs_mc/schematic"
+   "bias_startup", "startup_error_pct", "at most 1 at the five corners", "spec:bias_startup/schematic"
+   "bias_startup_mc", "startup_error_pct", "at most 1 in each of 40 samples", "spec:bias_startup_mc/schematic"
 
 A reference that is dead at the operating point and after the ramp passes bias_startup, and only bias_iref_tc fails it.
 

@@ -49,23 +49,23 @@ The sink is mirrored from a one-leaf diode and the source from a four-leaf one, 
 Quiescent point
 ---------------
 
-The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1.5 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. The start-up figures compare it with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. At the hot corners OUT leaves the rail only about 0.2 ms after the ramp ends, and by 1 ms every run of the ramp study below that reached the normal point lies within 0.009 % of supply current and 0.042 mV of OUT of its value at 1.5 ms. The start-up figures compare the quiescent point with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
 
-The figures below are from ``signoff sim signoff/csa_pad.toml supply``, the library cells as extracted.
+The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml``, the library cells as extracted.
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "idd_ua", "idd_tc_ua", "baseline_v", "IN (V)", "X (V)", "REF (V)", "F (V)", "idd_ramp_pct", "baseline_ramp_mv", "sat_margin_mv", "set by"
-   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.022", "0.13", "113.7", "output source"
-   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.013", "0.20", "60.0", "CASN leg of csa_bias"
-   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.012", "0.04", "67.8", "output source"
-   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.086", "0.04", "104.9", "CASN leg of csa_bias"
-   "ff_hot", "107.1", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.002", "0.01", "58.7", "output source"
+   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.021", "0.13", "113.7", "output source"
+   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.014", "0.20", "60.1", "CASN leg of csa_bias"
+   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.010", "0.06", "67.7", "output source"
+   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.083", "0.00", "105.0", "CASN leg of csa_bias"
+   "ff_hot", "107.1", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.001", "0.06", "58.7", "output source"
 
-sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.02 mV of the output source.
+sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40-sample run at tt (``signoff sim signoff/csa_pad.toml supply --samples 40 --corner tt``) gives:
+The 40 samples at tt of the same run give:
 
 .. csv-table::
    :header-rows: 1
@@ -75,11 +75,11 @@ The 40-sample run at tt (``signoff sim signoff/csa_pad.toml supply --samples 40 
    "idd_tc_ua", "126.7", "3.89", "118.9", "134.4"
    "baseline_v", "1.052", "0.0117", "1.023", "1.081"
    "idd_ramp_pct", "0.024", "0.020", "0.000", "0.075"
-   "baseline_ramp_mv", "0.13", "0.05", "0.00", "0.30"
+   "baseline_ramp_mv", "0.13", "0.06", "0.01", "0.29"
    "X (V)", "0.342", "0.0031", "0.336", "0.349"
    "REF (V)", "0.343", "0.0024", "0.337", "0.348"
 
-The baseline's sigma of 11.7 mV puts its three-sigma spread at 35 mV, against the 20 mV of the stretch row baseline_mc. The mismatch rows and the divider chains' share of it are the subject of a later step.
+The baseline's sigma of 11.7 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. The divider chains' share of it and the other terms are the subject of the mismatch step.
 
 Branch currents
 ---------------
@@ -139,17 +139,43 @@ M1's gate capacitance at this point is 3.27 pF (cgg of one leaf times 390), agai
 Rows
 ----
 
-The locked row idd and the project's row idd_tc are judged in signoff/csa_pad.toml on the schematic, and their layout items stand under the locked pending row csa_pad:spec:idd*. The rows baseline, csa_startup, csa_startup_baseline and csa_startup_mc wait in signoff/csa_rows.toml for the layout of csa, for the reason given for the rows of csa_bias (doc/bias.rst, Rows), and tests/test_csa_rows.py holds the bench to them meanwhile.
+The rows of csa stand in signoff/csa_pad.toml: the locked idd and baseline_mc, and the project's idd_tc, baseline and start-up rows, which name their cell with ``cell = "csa"``. Until csa is laid out, ``signoff run signoff/csa_pad.toml`` judges each of them on the schematic as the item ROW/schematic, with the library cells as extracted, and the layout item ROW stands on signoff/pending.
 
 .. csv-table::
    :header-rows: 1
 
-   "Row", "Figure", "Limit"
-   "idd", "idd_ua", "at most 150 uA at the five corners (locked)"
-   "idd_tc", "idd_tc_ua", "at most 150 uA at the five corners"
-   "baseline", "baseline_v", "1.0 to 1.1 V at the five corners"
-   "csa_startup", "idd_ramp_pct", "at most 1 at the five corners"
-   "csa_startup_baseline", "baseline_ramp_mv", "at most 5 at the five corners"
-   "csa_startup_mc", "idd_ramp_pct", "at most 1 in each of 40 samples"
+   "Row", "Figure", "Limit", "Judged as"
+   "idd", "idd_ua", "at most 150 uA at the five corners (locked)", "spec:idd/schematic"
+   "idd_tc", "idd_tc_ua", "at most 150 uA at the five corners", "spec:idd_tc/schematic"
+   "baseline", "baseline_v", "1.0 to 1.1 V at the five corners", "spec:baseline/schematic"
+   "csa_startup", "idd_ramp_pct", "at most 1 at the five corners", "spec:csa_startup/schematic"
+   "csa_startup_baseline", "baseline_ramp_mv", "at most 5 at the five corners", "spec:csa_startup_baseline/schematic"
+   "csa_startup_mc", "idd_ramp_pct", "at most 1 in each of 40 samples", "spec:csa_startup_mc/schematic"
+   "baseline_mc", "baseline_v", "sigma at most 6.66 mV over 40 samples (locked, stretch)", "spec:baseline_mc/schematic"
 
-One run of the supply bench takes about 70 s on one core.
+Power-up at other ramp times
+----------------------------
+
+The supply bench ramps the supply in 10 us, and its quiescent point ends a ramp of 0.5 ms. The ramp study study/csa_ramps.sp powers the CSA up three times in one run, in 10 us, 0.2 ms and 0.5 ms, each held to 1.5 ms, and prints the end state of each (``signoff sim study/csa.toml ramps --samples 8 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, 8 samples at each corner, outside CI). In 33 of the 40 runs all three ramps end at the normal point. In six runs one ramp ends elsewhere, and in every such end state B, the follower's source and the end of Rs, lies outside the rails, with Rs's inner nodes tens of volts from ground. The res_xhigh_po body of Rs has run away in the model.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Run", "Ramp", "idd (uA)", "OUT (V)", "B (V)", "The other two ramps"
+   "tt, sample 3", "0.2 ms", "404.3", "0.061", "-0.81", "normal"
+   "ss_cold, sample 4", "0.2 ms", "-7352", "0.000", "46.3", "normal"
+   "ss_cold, sample 5", "0.2 ms", "197.6", "0.061", "-0.59", "normal"
+   "ss_hot, sample 1", "10 us", "106.5", "1.800", "138.6", "normal"
+   "ff_cold, sample 3", "0.5 ms", "213.2", "0.064", "-0.59", "normal"
+   "ff_cold, sample 4", "0.5 ms", "131.3", "1.800", "187.1", "normal"
+
+One run, ss_cold sample 6, had not finished its 10 us ramp after SS minutes, and ff_hot sample 7 ended its 10 us ramp with OUT at 0.992 V, 79 mV below its 0.2 ms ramp's, and RESULT. The sign-off runs mismatch samples at tt alone, where the 10 us ramp ends normally in all 40 samples, so csa_startup_mc passes. Whether silicon locks in these states, or only the body model of Rs leaves its range, is not settled by these runs. The row stands in the design review (row C13).
+
+Bench time
+----------
+
+One run of the supply bench takes 50.1 s at tt on one core (``signoff sim signoff/csa_pad.toml supply --corner tt --samples 0 -j 1``), 55.6 s with the quiescent power-up held to 1.5 ms as before, both measured side by side on an idle machine. ngspice's own account of the same deck (``rusage all``) gives 7.4 s to read and expand the netlist with the kit's models, 14.6 s for the quiescent power-up (217 time points) and 19.5 s for the 10 us ramp held to 1.5 ms (326 points). Each time point costs about 65 ms, about three Newton iterations over 1,900 MOSFETs and 314 behavioural resistor bodies.
+
+The plan's 10 s a run is out of reach with two power-ups. The quiescent point cannot come from an .op, whose false roots are listed above, and a ramp shorter than 0.5 ms leaves more samples in another state (ramp study). The 10 us ramp keeps its 1.5 ms hold (row T5), and a coarser step limit did not pay: with at most 20 us and 50 us a step the 10 us ramp took 100 and 58 points but 22.4 and 19.9 s, against 21.2 s at 5 us, because each point needed more iterations and ngspice bypassed fewer device evaluations (one-off runs of the deck with ``rusage``, not committed).
+
+The CSA configuration runs the bench at the five corners and in 40 samples, 45 runs, about 6.5 minutes on six jobs. Once csa is laid out the same 45 runs repeat on the extracted netlist. Magic's extraction with "c" parasitics adds wiring capacitance and no devices, so a run is estimated at 55 to 65 s, and the two sets at about 15 minutes on six jobs, before the pulse, decay, noise and linearity benches and the faults.

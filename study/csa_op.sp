@@ -16,7 +16,7 @@ xdut in out vdd 0 csa
 
 .control
 * the quiescent point of the supply bench, the end of a supply ramped over
-* 0.5 ms and held to 1.5 ms, because the .op can land on false roots of the
+* 0.5 ms and held to 1 ms, because the .op can land on false roots of the
 * res_xhigh_po body model. The device probes read what ngspice keeps from
 * the last time point; at ss_cold, where the .op holds, Vdsat, gm, Id and Cgg
 * came within 0.12 % of the .op's.
@@ -26,7 +26,7 @@ let ramp[1] = 0
 let ramp[2] = 0.5m
 let ramp[3] = vdd_set
 alter @vsupply[pwl] = ramp
-tran 5u 1.5m 0 5u
+tran 5u 1m 0 5u
 let last = length(time) - 1
 
 * a point at the wrong supply or with a port or a node of the feedback

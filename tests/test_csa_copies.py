@@ -108,7 +108,7 @@ def simulate(config):
 class ResistorTemperature(unittest.TestCase):
     """The k(T) of the supply bench against a second simulation with every res_xhigh_po body shortened by k(125 C)."""
 
-    # one run of the supply bench takes about 70 s on one core, so the three
+    # one run of the supply bench takes about 50 s on one core, so the three
     # copies run side by side
     @classmethod
     def setUpClass(cls):

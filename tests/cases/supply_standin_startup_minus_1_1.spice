@@ -11,18 +11,18 @@ vhold hold VSS dc 0.85
 rin IN hold 1meg
 
 * ramp time
-* s integrates 1 mA/V of the supply on 10 uF, so it ends the 1.5 ms run at
-* 100/s x 1.8 V x (1.5 ms - T/2) for a ramp of T, 0.225 V after the 0.5 ms
-* ramp and 0.2691 V after the 10 us one. The integrand is zero at the
-* operating point, where the supply is 0, and linear in time on the ramp,
-* whose corners are time steps, so no threshold crossing and no step size
-* enters. The 1 Gohm leak gives s a dc path and costs it less than 0.1 uV.
+* s integrates 1 mA/V of the supply on 10 uF, so it ends a run of length L
+* at 100/s x 1.8 V x (L - T/2) for a ramp of T, 0.135 V after the 0.5 ms
+* ramp held to 1 ms and 0.2691 V after the 10 us one held to 1.5 ms. The
+* integrand is zero at the operating point, where the supply is 0, and
+* linear in time on the ramp, whose corners are time steps, so no threshold
+* crossing and no step size enters. The 1 Gohm leak gives s a dc path and costs it less than 0.1 uV.
 bcharge VSS s i = 1m * v(VDD, VSS)
 cs s VSS 10u
 rleak s VSS 1g
 
-* fast is 0 after the slow ramp and 1 after the fast one, 0.2691 - 0.225 = 0.0441 V
-bfast fast VSS v = (v(s, VSS) - 0.225) / 0.0441
+* fast is 0 after the slow ramp and 1 after the fast one, 0.2691 - 0.135 = 0.1341 V
+bfast fast VSS v = (v(s, VSS) - 0.135) / 0.1341
 
 * 100 uA after the slow ramp, 98.9 uA after the fast one
 bidd VDD VSS i = 100u - 1.1u * v(fast, VSS)

@@ -23,6 +23,8 @@ The build needs Magic, netgen, ngspice, KLayout, Python 3 with KLayout's module 
 
 `make` builds every leaf check view and every primitive of lib/instances.tcl into build/lib/.
 
-`make test` builds, runs the unit and calibration tests, checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. The rows of csa_bias and csa that the locked pending list cannot hold before their layouts exist wait in signoff/csa_bias_rows.toml and signoff/csa_rows.toml, and tests/test_bias_rows.py and tests/test_csa_rows.py hold the benches to them meanwhile. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make test` builds, runs the unit and calibration tests (`make unit`), checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. Every row of csa_bias and csa stands in signoff/csa_pad.toml. Until a cell is laid out, `signoff run` judges its rows on the schematic as the items ROW/schematic (spec:ib_rs_mc/schematic, for example), and the layout items wait on signoff/pending. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+
+`make unit` runs the test modules side by side, `UNIT_JOBS` (4) at a time, keeps each module's output together and ends it with the module's time in seconds. test_csa_copies and test_csa_sat each run three simulations of the whole CSA at once, of about 2 GB each.
 
 After a change to a generator or an instance, copy the rebuilt views into views/ (`cp build/lib/*.spice build/lib/*.lef views/`) so that the rebuilt check holds.
