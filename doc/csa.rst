@@ -49,7 +49,7 @@ The sink is mirrored from a one-leaf diode and the source from a four-leaf one, 
 Quiescent point
 ---------------
 
-The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. At the hot corners OUT leaves the rail only about 0.2 ms after the ramp ends, and by 1 ms every run of the ramp study below that reached the normal point lies within 0.009 % of supply current and 0.042 mV of OUT of its value at 1.5 ms. The start-up figures compare the quiescent point with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. By 1 ms every run of the ramp study below that reached the normal point lies within 0.009 % of supply current and 0.042 mV of OUT of its value at 1.5 ms. The start-up figures compare the quiescent point with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
 
 The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml``, the library cells as extracted.
 
@@ -156,7 +156,7 @@ The rows of csa stand in signoff/csa_pad.toml: the locked idd and baseline_mc, a
 Power-up at other ramp times
 ----------------------------
 
-The supply bench ramps the supply in 10 us, and its quiescent point ends a ramp of 0.5 ms. The ramp study study/csa_ramps.sp powers the CSA up three times in one run, in 10 us, 0.2 ms and 0.5 ms, each held to 1.5 ms, and prints the end state of each (``signoff sim study/csa.toml ramps --samples 8 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, 8 samples at each corner, outside CI). In 33 of the 40 runs all three ramps end at the normal point. In six runs one ramp ends elsewhere, and in every such end state B, the follower's source and the end of Rs, lies outside the rails, with Rs's inner nodes tens of volts from ground. The res_xhigh_po body of Rs has run away in the model.
+The supply bench ramps the supply in 10 us, and its quiescent point ends a ramp of 0.5 ms. The ramp study study/csa_ramps.sp powers the CSA up three times in one run, in 10 us, 0.2 ms and 0.5 ms, each held to 1.5 ms, and prints the end state of each (``signoff sim study/csa.toml ramps --samples 8 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, 8 samples at each corner, outside CI). In 32 of the 40 runs all three ramps end at the normal point. In six runs one ramp ends elsewhere, and in every such end state B, the follower's source and the end of Rs, lies outside the rails, by 0.6 V to 187 V. No source of the circuit reaches such a voltage, so the res_xhigh_po body of Rs has run away in the model. A one-off run of tt sample 3 with the 0.2 ms ramp, which wrote every node (not committed), had Rs's inner nodes near -67 V.
 
 .. csv-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ The supply bench ramps the supply in 10 us, and its quiescent point ends a ramp 
    "ff_cold, sample 3", "0.5 ms", "213.2", "0.064", "-0.59", "normal"
    "ff_cold, sample 4", "0.5 ms", "131.3", "1.800", "187.1", "normal"
 
-One run, ss_cold sample 6, had not finished its 10 us ramp after SS minutes, and ff_hot sample 7 ended its 10 us ramp with OUT at 0.992 V, 79 mV below its 0.2 ms ramp's, and RESULT. The sign-off runs mismatch samples at tt alone, where the 10 us ramp ends normally in all 40 samples, so csa_startup_mc passes. Whether silicon locks in these states, or only the body model of Rs leaves its range, is not settled by these runs. The row stands in the design review (row C13).
+Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when signoff stopped it after 30 minutes, and ff_hot sample 7 ended its 10 us ramp with IN at 0.333 V and OUT at 0.992 V, against 1.17 V and 1.071 V after its other two ramps, with B inside the rails, either still settling or held elsewhere. The sign-off runs mismatch samples at tt alone, where the 10 us ramp ends normally in all 40 samples, so csa_startup_mc passes. Whether silicon locks in these states, or only the body model of Rs leaves its range, is not settled by these runs. The row stands in the design review (row C13).
 
 Bench time
 ----------

@@ -104,7 +104,7 @@ def check_run(case, figures, least):
 
 
 class CsaSatSchematic(unittest.TestCase):
-    # one run of the CSA takes about a minute for its power-up on one core,
+    # one run of the CSA takes about half a minute for its power-up on one core,
     # so the five corners share three
     @classmethod
     def setUpClass(cls):
