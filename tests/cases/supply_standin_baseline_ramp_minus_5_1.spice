@@ -16,7 +16,8 @@ rin IN hold 1meg
 * ramp held to 1 ms and 0.2691 V after the 10 us one held to 1.5 ms. The
 * integrand is zero at the operating point, where the supply is 0, and
 * linear in time on the ramp, whose corners are time steps, so no threshold
-* crossing and no step size enters. The 1 Gohm leak gives s a dc path and costs it less than 0.1 uV.
+* crossing and no step size enters. The 1 Gohm leak gives s a dc path and
+* costs it less than 0.1 uV.
 bcharge VSS s i = 1m * v(VDD, VSS)
 cs s VSS 10u
 rleak s VSS 1g
