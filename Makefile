@@ -10,7 +10,7 @@ UNIT_JOBS ?= 4
 UNIT_TESTS = $(sort $(patsubst tests/%.py,%,$(wildcard tests/test_*.py)))
 
 LEAVES = $(wildcard leaf/*.mag)
-SOURCES = $(wildcard lib/*.tcl)
+SOURCES = $(wildcard lib/*.tcl) blocks/csa/pad.tcl
 
 .PHONY: all test unit rings signoff clean $(UNIT_TESTS)
 

@@ -136,10 +136,75 @@ One leaf of each instance at tt (``signoff sim study/csa.toml op --schematic --c
 
 M1's gate capacitance at this point is 3.27 pF (cgg of one leaf times 390), against the 3.3 pF of the rule Cin = Cdet/3 for 10 pF (Gasplex paper, section 3). The gate filters' MOS capacitors give 4.24 pF on the sink's gate and 3.38 pF on the source's, corners of 12.5 and 15.6 kHz with 3.0 MOhm.
 
+Noise
+-----
+
+ENC is measured by the noise bench, bench/noise.py, a command that signoff runs once for each corner with Cdet 10 pF and Cload 1 pF. It copies the netlist that it is given and wraps every res_xhigh_po unit in it, because the kit writes the body as a resistance that depends on its own voltage and ngspice turns that into a noiseless behavioural source. Only the two heads, about 190 ohm together, would keep their noise. The wrapper adds a resistor of the body's value, from the kit's rbody0 with its current-crowding term below 0.69 um, from a private node to ground, and a transconductance driven by that node across the unit. Its gain is one over the unit's whole resistance, heads included, so the current is the Norton form of the body's noise behind its heads and a short unit reads 4kTR as well as a long one. The private node carries no current, so the wrapper moves no node at DC. It accepts the unit in the forms that the schematic views and Magic's extraction write (``sky130_fd_pr__res_xhigh_po_0p69 l=5``, or the kit's base name with ``w=`` and ``l=``) and stops on any other line that names the resistor.
+
+The bench then powers the CSA up over 0.5 ms, held to 1 ms, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. The run is voided when IN, OUT or X of the .op lies more than 2 mV from the power-up, or when a port or a feedback node ends outside the rails. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
+
+The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic. The CASN gate is not filtered yet, so every corner misses the enc row (at most 900 e-) and the slope misses its stretch row (at most 20 e-/pF). Both stay on signoff/pending until the noise budget is closed.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "enc_e", "slope_e_pf"
+   "tt", "1682.5", "60.63"
+   "ss_cold", "1268.0", "39.51"
+   "ss_hot", "2170.9", "98.80"
+   "ff_cold", "1467.2", "45.90"
+   "ff_hot", "2181.9", "97.53"
+
+Without the wrapper the same deck at tt reads 1627.1 e- (a one-off run of the bench's deck on the unwrapped netlist, not committed), so the bodies add about 430 e- in quadrature. The .op of that run equals the wrapped one within 10 nV at IN, OUT and X, which tests/test_noise_bench.py also holds.
+
+Shares
+~~~~~~
+
+The shares study, ``signoff sim study/csa.toml shares --schematic --at cdet=10p --at cload=1p`` at the five corners, runs the same bench with ngspice's noise summary and prints each instance's share of the ENC in electrons, csa_bias as one share with its own bodies, and the bodies of every other instance as a share of their own (``xsink_deg_body``). The lines of the plan's budget table sum the shares in quadrature.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Line of the budget", "Instances", "Plan, tt", "tt", "Plan, ff_hot", "ff_hot"
+   "M1, channel and flicker", "xinput", "310", "308", "420", "416"
+   "folding sink and output source with their degeneration bodies", "xsink, xsink_deg, xsource_p, xsource_deg", "230", "232", "320", "327"
+   "nfet cascode and its gate leg", "xcascode_n, xcasn_diode, xcasn_res", "40", "271", "60", "438"
+   "the two Ib/400 legs at IN", "xcompensation_n, xdivider_p", "380", "379", "380", "381"
+   "nfet divider, MO's side", "xdivider_n", "70", "69", "65", "63"
+   "the reference through the gate filters, with the filters' bodies", "csa_bias, xsink_filter, xsource_filter", "at most 150", "1566", "at most 150", "2032"
+   "the other instances", "", "", "82", "", "111"
+   "sum", "", "about 570", "1683", "about 680", "2182"
+
+The five largest shares, in electrons:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "First", "Second", "Third", "Fourth", "Fifth"
+   "tt", "csa_bias 1561", "xcompensation_n 338", "xinput 308", "xcasn_res_body 226", "xdivider_p 171"
+   "ss_cold", "csa_bias 1154", "xcompensation_n 339", "xinput 245", "xcasn_res_body 152", "xdivider_p 150"
+   "ss_hot", "csa_bias 2015", "xinput 414", "xcasn_res_body 365", "xcompensation_n 316", "xcasn_diode 228"
+   "ff_cold", "csa_bias 1365", "xcompensation_n 343", "xinput 244", "xcasn_res_body 176", "xdivider_p 151"
+   "ff_hot", "csa_bias 2025", "xinput 416", "xcasn_res_body 367", "xcompensation_n 322", "xcasn_diode 228"
+
+csa_bias reaches IN through the unfiltered CASN gate, as the fourth review found, and the CASN leg's own 0.7 MOhm body and diode, 271 e- at tt against the plan's 40 e-, reach it the same way. A filter between the leg and the gate takes both down. Every other line is within a few electrons of the plan.
+
+Sizing
+~~~~~~
+
+blocks/csa/sizing.tcl sizes M1 from Cdet (``tclsh blocks/csa/sizing.tcl pad 10e-12``). It applies Cin = Cdet/3 (Gasplex paper, section 3) with a gate capacitance of 1.677 fF per um of width, which asks for 1987 um, and rounds down to whole rows of ten leaves, 390 leaves of W 5 um, because M1's current is fixed, so more width adds Ct to the channel term without more gm. It writes the leaf count into blocks/csa/pad.tcl, which lib/instances.tcl reads. With Ct = Cdet + Cin + Cf + 0.5 pF of wiring it evaluates the paper's two series terms for M1 alone: 78.5 e- of flicker and 315.0 e- of channel noise, 324.6 e- in quadrature. Its kit figures come from one input leaf at M1's quiescent point (``signoff sim study/input_leaf.toml leaf --schematic --corner tt``): gm/Id 17.35 /V, the noise factor n = 0.794 from the white drain noise, and an effective Kf from the gate-referred flicker density at the shaper's band. Note that the kit's white drain noise there is 0.47 times 2qId, low for a device at gm/Id 17 /V, so silicon may be noisier than both the script and the bench.
+
+tests/test_noise_sizing.py feeds the equation with M1's gm (1.395 mS), gate capacitance (3.273 pF) and noise factor (0.794) from the shares study at tt, with Ct = Cdet + Cgg + Cf on the schematic. It gives 313.0 e- (75.9 e- of flicker, 303.7 e- of channel noise) against M1's share of 308.1 e-, 1.6 % apart, against a tolerance of 25 %. A copy of the script with gm halved reads about 41 % high and fails.
+
+Bench time
+~~~~~~~~~~
+
+One run of the noise bench takes 56 s at tt on one core (``signoff sim signoff/csa_pad.toml noise --schematic --corner tt -j 1``), against the plan's 30 s. ngspice's own account of the two decks (``rusage``, a one-off run on an idle machine) gives about 15 s for the seeding power-up with steps of at most 20 us, and 40 s for the noise deck: 5.5 s to read the netlist, 5 s for the seeded .op, and about 6 s for each .noise and 9 s for each transient, at Cdet and at Cdet + 5 pF. The bench runs at the five corners alone, so it adds about one minute to the sign-off on six jobs.
+
 Rows
 ----
 
-The rows of csa stand in signoff/csa_pad.toml: the locked idd and baseline_mc, and the project's idd_tc, baseline and start-up rows, which name their cell with ``cell = "csa"``. Until csa is laid out, ``signoff run signoff/csa_pad.toml`` judges each of them on the schematic as the item ROW/schematic, with the library cells as extracted, and the layout item ROW stands on signoff/pending.
+The rows of csa stand in signoff/csa_pad.toml: the locked idd, enc, noise_slope and baseline_mc, and the project's idd_tc, baseline and start-up rows, which name their cell with ``cell = "csa"``. Until csa is laid out, ``signoff run signoff/csa_pad.toml`` judges each of them on the schematic as the item ROW/schematic, with the library cells as extracted, and the layout item ROW stands on signoff/pending.
 
 .. csv-table::
    :header-rows: 1
@@ -152,6 +217,8 @@ The rows of csa stand in signoff/csa_pad.toml: the locked idd and baseline_mc, a
    "csa_startup_baseline", "baseline_ramp_mv", "at most 5 at the five corners", "spec:csa_startup_baseline/schematic"
    "csa_startup_mc", "idd_ramp_pct", "at most 1 in each of 40 samples", "spec:csa_startup_mc/schematic"
    "baseline_mc", "baseline_v", "sigma at most 6.66 mV over 40 samples (locked, stretch)", "spec:baseline_mc/schematic"
+   "enc", "enc_e", "at most 900 e- at the five corners (locked)", "spec:enc/schematic"
+   "noise_slope", "slope_e_pf", "at most 20 e-/pF at the five corners (locked, stretch)", "spec:noise_slope/schematic"
 
 Power-up at other ramp times
 ----------------------------

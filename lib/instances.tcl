@@ -55,8 +55,8 @@ gontile::guard_ring ring_p_follower -type p -cell follower_n -joined B
 gontile::guard_ring ring_n_pfet -type n -cell check_pfet_long
 
 # input device of the CSA
-# M1 leaf count of the pad variant, set by the sizing script to a multiple of the 10 rows
-set input_leaves 390
+# M1 leaf count of the pad variant, written by blocks/csa/sizing.tcl
+source [file join [file dirname [info script]] .. blocks csa pad.tcl]
 gontile::check_device_leaf pfet_input
 gontile::mos_array input_p -leaf pfet_input -leaves $input_leaves -rows 10 -dummies 1
 

@@ -1,0 +1,10 @@
+* ideal integrator with the white noise current of 352 kohm into its input
+.subckt csa IN OUT VDD VSS
+vref ref VSS dc 0.6
+vb b VSS dc 0.9
+vx IN x dc 0
+rp IN ref 352k
+eamp OUT ref ref x 1e4
+cf IN OUT 1p
+gf IN OUT IN OUT 20n
+.ends csa

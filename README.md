@@ -6,18 +6,18 @@ gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn
 |---|---|
 | leaf/ | hand-drawn leaf cells |
 | lib/ | generator procs, lib/instances.tcl lists every instance built |
-| blocks/ | schematics of the blocks: blocks/csa/csa.spice for the pad CSA and blocks/csa/bias.spice for its bias generator csa_bias |
-| bench/ | ngspice decks |
+| blocks/ | schematics of the blocks: blocks/csa/csa.spice for the pad CSA and blocks/csa/bias.spice for its bias generator csa_bias, and blocks/csa/sizing.tcl, which sizes the input device and writes its leaf count into blocks/csa/pad.tcl |
+| bench/ | ngspice decks, and bench/noise.py, the noise bench, which restores the res_xhigh_po body noise |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | views/ | committed SPICE and LEF views of every instance |
 | tests/ | unit and calibration tests, tests/cases/ for inputs written here |
 | doc/ | primitive manual, datasheets of csa and csa_bias, and design review |
 | rules/ | layout rule scripts, the guard ring check |
-| study/ | configurations of runs made by hand outside CI, such as the passive corners, the loop and saturation of csa_bias, and the saturation and operating point of csa |
+| study/ | configurations of runs made by hand outside CI, such as the passive corners, the loop and saturation of csa_bias, and the saturation, operating point and noise shares of csa, and one input leaf |
 
 ## Tools
 
-The build needs Magic, netgen, ngspice, KLayout, Python 3 with KLayout's module (`$PYTHON_EXE`, else `python3`) and the sky130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+The build needs Magic, netgen, ngspice, KLayout, tclsh, Python 3 with KLayout's module (`$PYTHON_EXE`, else `python3`) and the sky130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
 ## Use
 
