@@ -17,7 +17,7 @@ from noise import BenchError, read_summary, seed, shares, wrap  # noqa: E402
 BOLTZMANN = 1.380649e-23
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+MODELS = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
 MODEL_FILES = [
     "continuous/parameters_fet_tt.spice",
     "continuous/parameters_res_nom.spice",
