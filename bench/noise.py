@@ -225,7 +225,7 @@ def seed(folder, header, cells, cdet, cload):
     """Power the CSA up slowly and write its end state as .nodeset lines."""
     ngspice(POWER_UP.format(header=header, cells=cells, cdet=cdet, cload=cload), folder, "powerup")
     state = last_point(Path(folder, "powerup.raw"))
-    supply = spice_number(os.environ.get("SIGNOFF_VDD", "1.8"))
+    supply = spice_number(setting("SIGNOFF_VDD"))
     if abs(state.get("v(vdd)", 0.0) - supply) > 1e-3:
         raise BenchError("the power-up did not end at the set supply")
     for node in ("in", "out", "xdut.x", "xdut.ref", "xdut.b"):
@@ -418,8 +418,8 @@ def main(arguments):
     print(f"largest share: {ranked[0][0]}")
 
     leaves = input_leaves(cells_text)
-    kelvin = spice_number(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    for name in ("leaf_id", "leaf_gm", "m1_gm", "m1_cgg", "leaf_sid_high"):
+    kelvin = spice_number(setting("SIGNOFF_TEMP")) + 273.15
+    for name in ("leaf_id", "leaf_gm", "m1_gm", "m1_cgg", "leaf_sid_low", "leaf_sid_high"):
         if name not in values:
             raise BenchError(f"the study printed no {name}")
     factor = 1.5 * values["leaf_sid_high"] / (4 * 1.380649e-23 * kelvin * values["leaf_gm"])
