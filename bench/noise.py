@@ -167,9 +167,10 @@ vsupply vdd 0 dc 0 pwl(0 0 0.5m {{vdd}})
 cdet in 0 {cdet}
 cload out 0 {cload}
 xdut in out vdd 0 csa
+.option method=gear
 .control
 set num_threads=1
-tran 20u 1m 0 20u
+tran 20u 1.5m 0 20u
 set filetype=binary
 write powerup.raw
 .endc

@@ -17,9 +17,17 @@ xdut in out vdd 0 csa
 * temper is the circuit temperature in degrees C, as set by .temp
 btemp temp_c 0 v = temper
 
+* Newton can leave a time step on a false root of the res_xhigh_po body
+* model, whose resistance turns negative above about 44 V across a unit. A
+* power-up that ends with a node of the list below outside the rails, or
+* with current flowing back into the supply, has found such a root and is
+* run again with finer steps, 5, 2 and then 1 us; no attempt inside the
+* rails voids the run
+.option method=gear
+
 .control
 * the quiescent point is the end of a slow power-up, the supply ramped
-* over 0.5 ms and held to 1 ms, because ngspice's .op lands on false
+* over 0.5 ms and held to 1.5 ms, because ngspice's .op lands on false
 * roots of the res_xhigh_po body model here (at tt with res_8k's node near
 * -6e7 V and the supply current within 0.4 % of the true one)
 let ramp = vector(4)
@@ -28,24 +36,48 @@ let ramp[1] = 0
 let ramp[2] = 0.5m
 let ramp[3] = vdd_set
 alter @vsupply[pwl] = ramp
-tran 5u 1m 0 5u
+set settled = 0
+foreach step 5u 2u 1u
+  if $settled = 0
+    tran $step 1.5m 0 $step
+    let last = length(time) - 1
+    set inside = 1
+    foreach node out in xdut.x xdut.b xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
+      if v($node)[last] < -0.1
+        echo "the slow power-up with steps of $step put $node below ground"
+        set inside = 0
+      end
+      if v($node)[last] > vdd_set + 0.1
+        echo "the slow power-up with steps of $step put $node above the supply"
+        set inside = 0
+      end
+    end
+    if i(vsupply)[last] > 0
+      echo "the slow power-up with steps of $step drove current into the supply"
+      set inside = 0
+    end
+    if $inside = 1
+      set settled = 1
+      set quiet_plot = $curplot
+      set quiet_step = $step
+    end
+  end
+end
+if $settled = 0
+  echo "no slow power-up ended inside the rails"
+  let voided = no_such_vector
+  set quiet_plot = $curplot
+  set quiet_step = 0
+end
+setplot $quiet_plot
 let last = length(time) - 1
+let quiet_step_us = 1e6 * $quiet_step
+print quiet_step_us
 
-* a point at the wrong supply or with a port or a node of the feedback
-* network outside the rails is no operating point, and the run is voided
+* a point at the wrong supply is no operating point, and the run is voided
 if abs(v(vdd)[last] - vdd_set) > 1m
   echo "the slow power-up did not end at the set supply"
   let voided = no_such_vector
-end
-foreach node in in out xdut.x xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
-  if v($node)[last] < -0.1
-    echo "the quiescent point put $node below ground"
-    let voided = no_such_vector
-  end
-  if v($node)[last] > vdd_set + 0.1
-    echo "the quiescent point put $node above the supply"
-    let voided = no_such_vector
-  end
 end
 
 let temp_c = v(temp_c)[last]
@@ -67,20 +99,51 @@ let ref_v = v(xdut.ref)[last]
 let f_v = v(xdut.f)[last]
 print in_v x_v ref_v f_v
 
-* the quiescent plot, whose vectors the power-up figures read in full
-set quiet_plot = $curplot
-
-* power-up: the supply ramped in 10 us, then a hold of 1.5 ms with steps of
-* at most 5 us. IN settles only through the feedback legs and the gate
-* filters need about 0.1 ms, so the hold is long against both
+* power-up: the supply ramped in 10 us, then a hold of 1.5 ms. IN settles
+* only through the feedback legs and the sink's gate filter needs about
+* 0.1 ms, so the hold is long against both
 let ramp[2] = 10u
 alter @vsupply[pwl] = ramp
-tran 5u 1.5m 0 5u
+set settled = 0
+foreach step 5u 2u 1u
+  if $settled = 0
+    tran $step 1.5m 0 $step
+    let last = length(time) - 1
+    set inside = 1
+    foreach node out in xdut.x xdut.b xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
+      if v($node)[last] < -0.1
+        echo "the fast power-up with steps of $step put $node below ground"
+        set inside = 0
+      end
+      if v($node)[last] > vdd_set + 0.1
+        echo "the fast power-up with steps of $step put $node above the supply"
+        set inside = 0
+      end
+    end
+    if i(vsupply)[last] > 0
+      echo "the fast power-up with steps of $step drove current into the supply"
+      set inside = 0
+    end
+    if $inside = 1
+      set settled = 1
+      set ramp_plot = $curplot
+      set ramp_step = $step
+    end
+  end
+end
+if $settled = 0
+  echo "no fast power-up ended inside the rails"
+  let voided = no_such_vector
+  set ramp_plot = $curplot
+  set ramp_step = 0
+end
+setplot $ramp_plot
 let last = length(time) - 1
+let ramp_step_us = 1e6 * $ramp_step
 let idd_end_ua = -1e6 * i(vsupply)[last]
 let baseline_end_v = v(out)[last]
 let idd_ramp_pct = 100 * abs(idd_end_ua - {$quiet_plot}.idd_ua) / {$quiet_plot}.idd_ua
 let baseline_ramp_mv = 1000 * abs(baseline_end_v - {$quiet_plot}.baseline_v)
-print idd_end_ua baseline_end_v idd_ramp_pct baseline_ramp_mv
+print ramp_step_us idd_end_ua baseline_end_v idd_ramp_pct baseline_ramp_mv
 .endc
 .end

@@ -26,14 +26,16 @@ Circuit
    "xinput", "input_p", "M1, 390 pfet_input leaves of W 5 um L 0.5 um, W 1950 um, from VDD to the folding node F"
    "xsink, xsink_deg", "sink_n, res_3k", "folding sink, 96 nfet_long leaves over 3.14 kOhm"
    "xsink_diode, xsink_diode_deg", "diode_n, res_298k", "the sink's diode, one leaf over 95 times the sink's degeneration, fed by SINK"
-   "xsink_filter, xsink_cap", "res_3m, cap_n_filter", "gate filter of the sink, 3.0 MOhm and 140 nfet_long leaves as a MOS capacitor"
+   "xsink_filter1 to xsink_filter4, xsink_cap1, xsink_cap2", "res_3m, cap_n_filter", "gate filter of the sink, four 3.0 MOhm strings in series and two MOS capacitors of 140 nfet_long leaves each"
    "xcascode_n", "cascode_n", "nfet cascode from OUT to F, 16 nfet_short leaves"
    "xcasn_diode, xcasn_res", "diode_n_short, res_628k", "gate of the nfet cascode, one nfet_short diode over 40 segments, fed by CASN"
+   "xcasn_filter1 to xcasn_filter4, xcasn_cap", "res_3m, cap_n_filter", "gate filter of the nfet cascode, four 3.0 MOhm strings and one MOS capacitor"
    "xsource_p, xsource_deg", "array_p64, res_8k", "output-branch source, 64 pfet_pair leaves under 7.85 kOhm"
    "xsource_diode, xsource_diode_deg", "diode_p4, res_125k", "the source's diode, four leaves under 16 times the degeneration, fed by SOURCE"
-   "xsource_filter, xsource_cap", "res_3m, cap_p_filter", "gate filter of the source, 3.0 MOhm and 140 pfet_pair leaves to VDD"
+   "xsource_filter1 to xsource_filter4, xsource_cap", "res_3m, cap_p_filter", "gate filter of the source, four 3.0 MOhm strings and 140 pfet_pair leaves to VDD"
    "xcascode_p", "array_p64", "pfet cascode from the source to OUT, 64 pfet_pair leaves"
    "xcasp_diode, xcasp_res", "diode_p4, res_345k", "gate of the pfet cascode, a four-leaf pfet_pair diode under 22 segments, fed by CASP"
+   "xcasp_filter, xcasp_cap", "res_3m, cap_p_filter", "gate filter of the pfet cascode, one 3.0 MOhm string and 140 pfet_pair leaves to VDD"
    "xcf", "mim_1p", "Cf, bottom plate on OUT"
    "xfollower", "follower_long", "follower from OUT to B, 20 nfet_long leaves, biased by FOLLOW"
    "xrs", "res_50k", "Rs from B to X"
@@ -44,42 +46,57 @@ Circuit
 
 The folding node F is set by the nfet cascode's gate, one nfet_short diode at 1 uA over 40 segments (0.64 V), at the same current density as the 16-leaf cascode at 16 uA, which puts F at 0.54 to 0.70 V over the corners. The pfet cascode's gate is set the same way from VDD through 22 segments, which puts the source's drain near 1.45 V. By estimate OUT can then swing from about 0.72 V to about 1.35 V. The pfet sources and cascodes use pfet_pair leaves (pfet_01v8_lvt) at a quarter of a microampere each, because a pfet_long leaf needs about 1.36 V of Vsg at 1 uA, and 16 pfet_pair leaves at 1 uA each left the source 29 mV from the triode region at tt and in it at the hot corners (the first run of the saturation deck).
 
-The sink is mirrored from a one-leaf diode and the source from a four-leaf one, each with its degeneration scaled by the ratio, and their gates are fed through 3 MOhm and a MOS capacitor, corners of 12.5 and 15.6 kHz at tt. The noise bench is to set the corners.
+The sink is mirrored from a one-leaf diode and the source from a four-leaf one, each with its degeneration scaled by the ratio. Every mirrored gate and both cascode gates are fed through res_3m strings and MOS capacitors, because csa_bias's noise reaches IN through each of them. The corners below are at tt, with the capacitors' gate capacitance at their bias from the operating-point study (``signoff sim study/csa.toml op --schematic --corner tt``).
+
+.. csv-table::
+   :header-rows: 1
+
+   "Gate", "Series resistance (MOhm)", "Capacitance (pF)", "Time constant (us)", "Corner (kHz)"
+   "folding sink", "12.0", "8.47", "101.6", "1.57"
+   "output source", "12.0", "3.38", "40.6", "3.92"
+   "nfet cascode (CASN)", "12.0", "4.30", "51.7", "3.08"
+   "pfet cascode (CASP)", "3.0", "4.11", "12.3", "12.9"
+
+The sink's corner is the lowest because its ratio of 96 multiplies its diode's noise power by 96 squared. The CASP gate keeps one string, and its filter's own parts give 1.6 e- at tt in the shares study (Noise, Shares). No current flows in the filters at DC, so they move no node of the operating point, but they set how fast the CSA settles after power-up (see Quiescent point).
 
 Quiescent point
 ---------------
 
-The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. By 1 ms every run of the ramp study below that reached the normal point lies within 0.009 % of supply current and 0.042 mV of OUT of its value at 1.5 ms. The start-up figures compare the quiescent point with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1.5 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. The gate filters set the hold. The sink's filter, 101.6 us, lags the ramp, and in a one-off run of the bench's deck at tt held to 4 ms (not committed) the supply current at 1 ms was still 0.38 % and OUT 1.3 mV short of their settled values, while at 1.5 ms they were within 0.007 % and 0.03 mV. The start-up figures compare the quiescent point with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
 
-The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml``, the library cells as extracted.
+Both power-ups integrate by gear. The kit's res_xhigh_po body is a resistance that falls with the voltage across the unit and turns negative above about 44 V on a unit of l 5 um, so the model has roots far outside the rails, and Newton can leave a time step on one. With trapezoidal steps of 5 us, five of the 40 samples at tt ended a power-up there (B at 200 V with X at -0.73 V, or the supply current at -2.2 A), or in samples 10 and 35 did not finish within signoff's 30 minutes. Gear with steps of 5 us ended samples 1, 3, 10 and 32 of them normally (sample 35's figures of that run were not kept) but left two others there (B at 118 V in sample 23, F at 2.25 V in sample 30), and gear with steps of 2 us ended sample 23 normally and left sample 6 with the node under the sink's degeneration at 9460 V (one-off runs of the sign-off's decks, not committed). No source of the circuit reaches such voltages, so these are roots of the model and not states that silicon can hold, but which sample lands on one changes with the steps.
+
+Each power-up therefore runs with steps of at most 5 us, and again with 2 us and then 1 us while its end leaves OUT, IN, X, B, REF, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails. The first attempt that ends inside is taken, and the bench prints its step as quiet_step_us and ramp_step_us. A run in which no attempt ends inside is voided. The check reads nodes only, so a latch inside the rails is not retried and shows in the start-up rows. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+
+The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml --only spec``, the library cells as extracted, and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``).
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "idd_ua", "idd_tc_ua", "baseline_v", "IN (V)", "X (V)", "REF (V)", "F (V)", "idd_ramp_pct", "baseline_ramp_mv", "sat_margin_mv", "set by"
-   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.021", "0.13", "113.7", "output source"
-   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.014", "0.20", "60.1", "CASN leg of csa_bias"
-   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.010", "0.06", "67.7", "output source"
-   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.083", "0.00", "105.0", "CASN leg of csa_bias"
-   "ff_hot", "107.1", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.001", "0.06", "58.7", "output source"
+   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.005", "0.02", "113.7", "output source"
+   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.008", "0.02", "60.0", "CASN leg of csa_bias"
+   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.004", "0.02", "67.8", "output source"
+   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.007", "0.02", "105.0", "CASN leg of csa_bias"
+   "ff_hot", "107.1", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.004", "0.01", "58.7", "output source"
 
 sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40 samples at tt of the same run give:
+The 40 samples at tt of the same run give the figures below. Sample 40 drove current back into the supply at the end of its fast power-up in that run, before the bench retried such an end; a run of its deck with the retry took the 2 us attempt and gave 0.0054 % and 0.018 mV, which the table holds. Samples 23 and 30 each took one power-up at 2 us.
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "Mean", "Sigma", "Least", "Greatest"
-   "idd_ua", "126.1", "3.87", "118.3", "133.7"
-   "idd_tc_ua", "126.7", "3.89", "118.9", "134.4"
-   "baseline_v", "1.052", "0.0117", "1.023", "1.081"
-   "idd_ramp_pct", "0.024", "0.020", "0.000", "0.075"
-   "baseline_ramp_mv", "0.13", "0.06", "0.01", "0.29"
-   "X (V)", "0.342", "0.0031", "0.336", "0.349"
-   "REF (V)", "0.343", "0.0024", "0.337", "0.348"
+   "idd_ua", "126.4", "3.66", "118.6", "132.5"
+   "idd_tc_ua", "127.0", "3.68", "119.2", "133.1"
+   "baseline_v", "1.053", "0.0129", "1.014", "1.080"
+   "idd_ramp_pct", "0.0054", "0.0001", "0.0052", "0.0056"
+   "baseline_ramp_mv", "0.019", "0.001", "0.017", "0.020"
+   "X (V)", "0.342", "0.0042", "0.332", "0.350"
+   "REF (V)", "0.342", "0.0026", "0.336", "0.346"
 
-The baseline's sigma of 11.7 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. The divider chains' share of it and the other terms are the subject of the mismatch step.
+The baseline's sigma of 12.9 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. The divider chains' share of it and the other terms are the subject of the mismatch step.
 
 Branch currents
 ---------------
@@ -134,26 +151,32 @@ One leaf of each instance at tt (``signoff sim study/csa.toml op --schematic --c
    "compensation nfet diode", "240", "0.382", "0.382", "0.040", "0.0219", "0.00087"
    "compensation nfet output", "12", "0.382", "0.936", "0.040", "0.0235", "0.00094"
 
-M1's gate capacitance at this point is 3.27 pF (cgg of one leaf times 390), against the 3.3 pF of the rule Cin = Cdet/3 for 10 pF (Gasplex paper, section 3). The gate filters' MOS capacitors give 4.24 pF on the sink's gate and 3.38 pF on the source's, corners of 12.5 and 15.6 kHz with 3.0 MOhm.
+M1's gate capacitance at this point is 3.27 pF (cgg of one leaf times 390), against the 3.3 pF of the rule Cin = Cdet/3 for 10 pF (Gasplex paper, section 3). The gate filters' capacitors are listed under Circuit.
 
 Noise
 -----
 
 ENC is measured by the noise bench, bench/noise.py, a command that signoff runs once for each corner with Cdet 10 pF and Cload 1 pF. It copies the netlist that it is given and wraps every res_xhigh_po unit in it, because the kit writes the body as a resistance that depends on its own voltage and ngspice turns that into a noiseless behavioural source. Only the two heads, about 190 ohm together, would keep their noise. The wrapper adds a resistor of the body's value, from the kit's rbody0 with its current-crowding term below 0.69 um, from a private node to ground, and a transconductance driven by that node across the unit. Its gain is one over the unit's whole resistance, heads included, so the current is the Norton form of the body's noise behind its heads and a short unit reads 4kTR as well as a long one. The private node carries no current, so the wrapper moves no node at DC. It accepts the unit in the forms that the schematic views and Magic's extraction write (``sky130_fd_pr__res_xhigh_po_0p69 l=5``, or the kit's base name with ``w=`` and ``l=``) and stops on any other line that names the resistor.
 
-The bench then powers the CSA up over 0.5 ms, held to 1 ms, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. The run is voided when IN, OUT or X of the .op lies more than 2 mV from the power-up, or when a port or a feedback node ends outside the rails. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
+The bench then powers the CSA up over 0.5 ms, held to 1.5 ms with gear steps of at most 20 us, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. The run is voided when IN, OUT or X of the .op lies more than 2 mV from the power-up, or when a port or a feedback node ends outside the rails. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
 
-The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic. The CASN gate is not filtered yet, so every corner misses the enc row (at most 900 e-) and the slope misses its stretch row (at most 20 e-/pF). Both stay on signoff/pending until the noise budget is closed.
+The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic. Every corner meets the enc row (at most 900 e-), and the hot corners stay under the 700 e- of the plan. The slope misses its stretch row (at most 20 e-/pF) at the two hot corners.
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "enc_e", "slope_e_pf"
-   "tt", "1682.5", "60.63"
-   "ss_cold", "1268.0", "39.51"
-   "ss_hot", "2170.9", "98.80"
-   "ff_cold", "1467.2", "45.90"
-   "ff_hot", "2181.9", "97.53"
+   "tt", "554.4", "19.12"
+   "ss_cold", "486.5", "12.60"
+   "ss_hot", "663.9", "29.67"
+   "ff_cold", "489.4", "12.46"
+   "ff_hot", "665.0", "29.47"
+
+.. figure:: csa_enc_cdet.svg
+
+   ENC of the schematic at tt against Cdet, from the noise bench at Cdet 3 to 20 pF (``python3 study/enc_cdet.py``), beside the Gasplex paper's 580 e- plus 15 e-/pF (section 6).
+
+The ENC rises from 444 e- at 3 pF to 752 e- at 20 pF, 18.1 e-/pF on average, against the paper's 625 to 880 e- (15 e-/pF) with its 1.5 um process, 10 mW a channel and its own input capacitance at 0 pF. Each run of the script gives two points, the ENC at its Cdet and, through slope_e_pf, at Cdet + 5 pF, so the runs at 3 to 15 pF cover 3 to 20 pF. A first version of the script ran the bench at 20 pF as well, and that run had not finished after 22 minutes when it was stopped, while the others took about 2.5 minutes; the cause was not found.
 
 Without the wrapper the same deck at tt reads 1627.1 e- (a one-off run of the bench's deck on the unwrapped netlist, not committed), so the bodies add about 430 e- in quadrature. The .op of that run equals the wrapped one within 10 nV at IN, OUT and X, which tests/test_noise_bench.py also holds.
 
@@ -167,13 +190,25 @@ The shares study, ``signoff sim study/csa.toml shares --schematic --at cdet=10p 
 
    "Line of the budget", "Instances", "Plan, tt", "tt", "Plan, ff_hot", "ff_hot"
    "M1, channel and flicker", "xinput", "310", "308", "420", "416"
-   "folding sink and output source with their degeneration bodies", "xsink, xsink_deg, xsource_p, xsource_deg", "230", "232", "320", "327"
-   "nfet cascode and its gate leg", "xcascode_n, xcasn_diode, xcasn_res", "40", "271", "60", "438"
+   "folding sink and output source with their degeneration bodies", "xsink, xsink_deg, xsource_p, xsource_deg", "230", "227", "320", "320"
+   "nfet cascode and its gate leg", "xcascode_n, xcasn_diode, xcasn_res", "40", "36", "60", "53"
    "the two Ib/400 legs at IN", "xcompensation_n, xdivider_p", "380", "379", "380", "381"
    "nfet divider, MO's side", "xdivider_n", "70", "69", "65", "63"
-   "the reference through the gate filters, with the filters' bodies", "csa_bias, xsink_filter, xsource_filter", "at most 150", "1566", "at most 150", "2032"
-   "the other instances", "", "", "82", "", "111"
-   "sum", "", "about 570", "1683", "about 680", "2182"
+   "the reference through the gate filters, with the filters' bodies", "csa_bias and the filters' strings and capacitors", "at most 150", "94", "at most 150", "113"
+   "the other instances", "", "", "48", "", "50"
+   "sum", "", "about 570", "554", "about 680", "665"
+
+csa_bias's share with every part of the four gate filters, at each corner:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "csa_bias alone (e-)", "with the filters' parts (e-)"
+   "tt", "77.5", "94.3"
+   "ss_cold", "71.4", "80.7"
+   "ss_hot", "85.1", "113.8"
+   "ff_cold", "72.6", "81.6"
+   "ff_hot", "85.3", "113.3"
 
 The five largest shares, in electrons:
 
@@ -181,13 +216,13 @@ The five largest shares, in electrons:
    :header-rows: 1
 
    "Corner", "First", "Second", "Third", "Fourth", "Fifth"
-   "tt", "csa_bias 1561", "xcompensation_n 338", "xinput 308", "xcasn_res_body 226", "xdivider_p 171"
-   "ss_cold", "csa_bias 1154", "xcompensation_n 339", "xinput 245", "xcasn_res_body 152", "xdivider_p 150"
-   "ss_hot", "csa_bias 2015", "xinput 414", "xcasn_res_body 365", "xcompensation_n 316", "xcasn_diode 228"
-   "ff_cold", "csa_bias 1365", "xcompensation_n 343", "xinput 244", "xcasn_res_body 176", "xdivider_p 151"
-   "ff_hot", "csa_bias 2025", "xinput 416", "xcasn_res_body 367", "xcompensation_n 322", "xcasn_diode 228"
+   "tt", "xcompensation_n 338", "xinput 308", "xdivider_p 171", "xsink_deg_body 147", "xsink 140"
+   "ss_cold", "xcompensation_n 339", "xinput 245", "xdivider_p 150", "xsink_deg_body 103", "xsink 95"
+   "ss_hot", "xinput 417", "xcompensation_n 319", "xsink 207", "xsink_deg_body 201", "xdivider_p 200"
+   "ff_cold", "xcompensation_n 343", "xinput 244", "xdivider_p 151", "xsink_deg_body 104", "xsink 93"
+   "ff_hot", "xinput 416", "xcompensation_n 322", "xsink 204", "xsink_deg_body 203", "xdivider_p 203"
 
-csa_bias reaches IN through the unfiltered CASN gate, as the fourth review found, and the CASN leg's own 0.7 MOhm body and diode, 271 e- at tt against the plan's 40 e-, reach it the same way. A filter between the leg and the gate takes both down. Every other line is within a few electrons of the plan.
+Every line is within the plan at tt, and at ff_hot the two legs at IN are 1 e- over it. Their shot noise is the largest term after M1. The legs carry Ib/400 of the conveyor, 11.3 nA against the plan's 8.5 nA, and Ib Rs must stay at 150 mV or more (row ib_rs), so the legs' current comes down only with Rs up, which moves the decay, and it was left as it is. On copies of the schematic made by tests/test_noise_shares.py, the same share is 1535 e- at tt without the CASN filter and 297 e- with the sink's filter back at 12.5 kHz (a run of the test while the seeding power-up was held to 1 ms, in which the CSA itself gave 95.5 e- at tt and 114.0 e- at ff_hot).
 
 Sizing
 ~~~~~~
@@ -199,7 +234,7 @@ tests/test_noise_sizing.py feeds the equation with M1's gm (1.395 mS), gate capa
 Bench time
 ~~~~~~~~~~
 
-One run of the noise bench takes 56 s at tt on one core (``signoff sim signoff/csa_pad.toml noise --schematic --corner tt -j 1``), against the plan's 30 s. ngspice's own account of the two decks (``rusage``, a one-off run on an idle machine) gives about 15 s for the seeding power-up with steps of at most 20 us, and 40 s for the noise deck: 5.5 s to read the netlist, 5 s for the seeded .op, and about 6 s for each .noise and 9 s for each transient, at Cdet and at Cdet + 5 pF. The bench runs at the five corners alone, so it adds about one minute to the sign-off on six jobs.
+Before the gate filters, one run of the noise bench took 56 s at tt on one core (``signoff sim signoff/csa_pad.toml noise --schematic --corner tt -j 1``), against the plan's 30 s. With the filters and the seeding power-up held to 1.5 ms, a run took 215 s on average and 241 s at most in ``signoff run signoff/csa_pad.toml --only spec``, on six jobs with two more runs beside them, and was not timed alone. ngspice's own account of the two decks (``rusage``, a one-off run on an idle machine) gives about 15 s for the seeding power-up with steps of at most 20 us, and 40 s for the noise deck: 5.5 s to read the netlist, 5 s for the seeded .op, and about 6 s for each .noise and 9 s for each transient, at Cdet and at Cdet + 5 pF. The bench runs at the five corners alone.
 
 Rows
 ----
@@ -220,10 +255,15 @@ The rows of csa stand in signoff/csa_pad.toml: the locked idd, enc, noise_slope 
    "enc", "enc_e", "at most 900 e- at the five corners (locked)", "spec:enc/schematic"
    "noise_slope", "slope_e_pf", "at most 20 e-/pF at the five corners (locked, stretch)", "spec:noise_slope/schematic"
 
+Area
+----
+
+The LEF boxes of the instances add up to 96,202 um2 before placement, routing and rings (``python3 study/area.py``): csa's own 75,070 um2 and csa_bias's 21,133 um2. The four gate filters take 31,868 um2 of it, 18,235 um2 in their thirteen res_3m strings and 13,633 um2 in their five MOS capacitors, against 8,131 um2 for the two filters of 3 MOhm before the noise budget was closed. The four divider mirrors take 23,396 um2, the MiM arrays of csa_bias and Cf 14,472 um2 and M1 6,736 um2. The stretch row area asks for 50,000 um2, so it can be met only with the MiM arrays on met3 and met4 over other devices, the divider units drawn from W 4 L 4 leaves and denser filter strings and capacitors; otherwise it is printed as unmet.
+
 Power-up at other ramp times
 ----------------------------
 
-The supply bench ramps the supply in 10 us, and its quiescent point ends a ramp of 0.5 ms. The ramp study study/csa_ramps.sp powers the CSA up three times in one run, in 10 us, 0.2 ms and 0.5 ms, each held to 1.5 ms, and prints the end state of each (``signoff sim study/csa.toml ramps --samples 8 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, 8 samples at each corner, outside CI). In 32 of the 40 runs all three ramps end at the normal point. In six runs one ramp ends elsewhere, and in every such end state B, the follower's source and the end of Rs, lies outside the rails, by 0.6 V to 187 V. No source of the circuit reaches such a voltage, so the res_xhigh_po body of Rs has run away in the model. A one-off run of tt sample 3 with the 0.2 ms ramp, which wrote every node (not committed), had Rs's inner nodes near -67 V.
+The runs below were made before the gate filters and the gear integration of the supply bench (Quiescent point), and were not repeated with them. The supply bench ramps the supply in 10 us, and its quiescent point ends a ramp of 0.5 ms. The ramp study study/csa_ramps.sp powers the CSA up three times in one run, in 10 us, 0.2 ms and 0.5 ms, each held to 1.5 ms, and prints the end state of each (``signoff sim study/csa.toml ramps --samples 8 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, 8 samples at each corner, outside CI). In 32 of the 40 runs all three ramps end at the normal point. In six runs one ramp ends elsewhere, and in every such end state B, the follower's source and the end of Rs, lies outside the rails, by 0.6 V to 187 V. No source of the circuit reaches such a voltage, so the res_xhigh_po body of Rs has run away in the model. A one-off run of tt sample 3 with the 0.2 ms ramp, which wrote every node (not committed), had Rs's inner nodes near -67 V.
 
 .. csv-table::
    :header-rows: 1
@@ -241,8 +281,4 @@ Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when s
 Bench time
 ----------
 
-One run of the supply bench takes 50.1 s at tt on one core (``signoff sim signoff/csa_pad.toml supply --corner tt --samples 0 -j 1``), 55.6 s with the quiescent power-up held to 1.5 ms as before, both measured side by side on an idle machine. ngspice's own account of the same deck (``rusage all``) gives 7.4 s to read and expand the netlist with the kit's models, 14.6 s for the quiescent power-up (217 time points) and 19.5 s for the 10 us ramp held to 1.5 ms (326 points). Each time point costs about 65 ms, about three Newton iterations over 1,900 MOSFETs and 314 behavioural resistor bodies.
-
-The plan's 10 s a run is out of reach with two power-ups. The quiescent point cannot come from an .op, whose false roots are listed above, and a ramp shorter than 0.5 ms leaves more samples in another state (ramp study). The 10 us ramp keeps its 1.5 ms hold (row T5), and a coarser step limit did not pay: with at most 20 us and 50 us a step the 10 us ramp took 100 and 58 points but 22.4 and 19.9 s, against 21.2 s at 5 us, because each point needed more iterations and ngspice bypassed fewer device evaluations (one-off runs of the deck with ``rusage``, not committed).
-
-The CSA configuration runs the bench at the five corners and in 40 samples, 45 runs, about 6.5 minutes on six jobs. Once csa is laid out the same 45 runs repeat on the extracted netlist. Magic's extraction with "c" parasitics adds wiring capacitance and no devices, so a run is estimated at 55 to 65 s, and the two sets at about 15 minutes on six jobs, before the pulse, decay, noise and linearity benches and the faults.
+In ``signoff run signoff/csa_pad.toml --only spec`` on six jobs, with two more runs of the noise bench beside it on the machine's eight cores, a run of the supply bench took 144 s on average and 262 s at most, in tt sample 30, which ran its slow power-up twice. The spec group took 22.4 minutes, 45 runs of the supply bench, 45 of the bias bench (7 s each) and five of the noise bench. The plan's 10 s a run is out of reach with two power-ups of 1.5 ms on the whole CSA. The quiescent point cannot come from an .op (row C9), the gate filters need the 1.5 ms hold (Quiescent point), and the steps of 5 us are the coarsest that were tried. Once csa is laid out the same 45 runs repeat on the extracted netlist, which will not fit CI's 60 minutes beside the schematic's without more jobs or fewer power-ups.

@@ -14,36 +14,63 @@ xdut in out vdd 0 csa
 * the set supply, for the control section
 .csparam vdd_set = 'vdd'
 
+* gear integration and finer steps on a false root, as in the supply bench
+.option method=gear
+
 .control
 * the quiescent point of the supply bench, the end of a supply ramped over
-* 0.5 ms and held to 1 ms, because the .op can land on false roots of the
+* 0.5 ms and held to 1.5 ms, because the .op can land on false roots of the
 * res_xhigh_po body model. The device probes read what ngspice keeps from
-* the last time point; at ss_cold, where the .op holds, Vdsat, gm, Id and Cgg
-* came within 0.12 % of the .op's.
+* the last time point, which is the end of the attempt taken; at ss_cold,
+* where the .op holds, Vdsat, gm, Id and Cgg came within 0.12 % of the .op's.
 let ramp = vector(4)
 let ramp[0] = 0
 let ramp[1] = 0
 let ramp[2] = 0.5m
 let ramp[3] = vdd_set
 alter @vsupply[pwl] = ramp
-tran 5u 1m 0 5u
+set settled = 0
+foreach step 5u 2u 1u
+  if $settled = 0
+    tran $step 1.5m 0 $step
+    let last = length(time) - 1
+    set inside = 1
+    foreach node out in xdut.x xdut.b xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
+      if v($node)[last] < -0.1
+        echo "the slow power-up with steps of $step put $node below ground"
+        set inside = 0
+      end
+      if v($node)[last] > vdd_set + 0.1
+        echo "the slow power-up with steps of $step put $node above the supply"
+        set inside = 0
+      end
+    end
+    if i(vsupply)[last] > 0
+      echo "the slow power-up with steps of $step drove current into the supply"
+      set inside = 0
+    end
+    if $inside = 1
+      set settled = 1
+      set quiet_plot = $curplot
+      set quiet_step = $step
+    end
+  end
+end
+if $settled = 0
+  echo "no slow power-up ended inside the rails"
+  let voided = no_such_vector
+  set quiet_plot = $curplot
+  set quiet_step = 0
+end
+setplot $quiet_plot
 let last = length(time) - 1
+let quiet_step_us = 1e6 * $quiet_step
+print quiet_step_us
 
-* a point at the wrong supply or with a port or a node of the feedback
-* network outside the rails is no operating point, and the run is voided
+* a point at the wrong supply is no operating point, and the run is voided
 if abs(v(vdd)[last] - vdd_set) > 1m
   echo "the slow power-up did not end at the set supply"
   let voided = no_such_vector
-end
-foreach node in in out xdut.x xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
-  if v($node)[last] < -0.1
-    echo "the quiescent point put $node below ground"
-    let voided = no_such_vector
-  end
-  if v($node)[last] > vdd_set + 0.1
-    echo "the quiescent point put $node above the supply"
-    let voided = no_such_vector
-  end
 end
 
 * Vgs and Vds from node voltages, Vsg and Vsd for the pfets, and the
@@ -80,7 +107,7 @@ let sink_diode_leaves = 1
 print sink_diode_vgs_v sink_diode_vds_v sink_diode_vdsat_v sink_diode_gm_us sink_diode_id_ua sink_diode_leaves
 
 * nfet cascode
-let cascode_n_vgs_v = v(xdut.casn)[last] - v(xdut.f)[last]
+let cascode_n_vgs_v = v(xdut.casn_gate)[last] - v(xdut.f)[last]
 let cascode_n_vds_v = v(out)[last] - v(xdut.f)[last]
 let cascode_n_vdsat_v = abs(@m.xdut.xcascode_n.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let cascode_n_gm_us = 1e6 * @m.xdut.xcascode_n.xm1.msky130_fd_pr__nfet_01v8[gm]
@@ -116,7 +143,7 @@ let source_diode_leaves = 4
 print source_diode_vgs_v source_diode_vds_v source_diode_vdsat_v source_diode_gm_us source_diode_id_ua source_diode_leaves
 
 * pfet cascode
-let cascode_p_vgs_v = v(xdut.p)[last] - v(xdut.casp)[last]
+let cascode_p_vgs_v = v(xdut.p)[last] - v(xdut.casp_gate)[last]
 let cascode_p_vds_v = v(xdut.p)[last] - v(out)[last]
 let cascode_p_vdsat_v = abs(@m.xdut.xcascode_p.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let cascode_p_gm_us = 1e6 * @m.xdut.xcascode_p.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -351,10 +378,15 @@ print bias_casp_vgs_v bias_casp_vds_v bias_casp_vdsat_v bias_casp_gm_us bias_cas
 
 * gate filter capacitors, 140 leaves each, as gate capacitance at the bias
 let sink_cap_vgs_v = v(xdut.sink_gate)[last]
-let sink_cap_cgg_pf = 140e12 * @m.xdut.xsink_cap.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let sink_cap_cgg_pf = 140e12 * (@m.xdut.xsink_cap1.xm1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xsink_cap2.xm1.msky130_fd_pr__nfet_01v8[cgg])
 let source_cap_vgs_v = v(vdd)[last] - v(xdut.source_gate)[last]
 let source_cap_cgg_pf = 140e12 * @m.xdut.xsource_cap.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let casn_cap_vgs_v = v(xdut.casn_gate)[last]
+let casn_cap_cgg_pf = 140e12 * @m.xdut.xcasn_cap.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let casp_cap_vgs_v = v(vdd)[last] - v(xdut.casp_gate)[last]
+let casp_cap_cgg_pf = 140e12 * @m.xdut.xcasp_cap.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg]
 print sink_cap_vgs_v sink_cap_cgg_pf source_cap_vgs_v source_cap_cgg_pf
+print casn_cap_vgs_v casn_cap_cgg_pf casp_cap_vgs_v casp_cap_cgg_pf
 
 * gate capacitance of the input device at its operating point, the kit's
 * cgg of one leaf times the 390 leaves

@@ -14,36 +14,63 @@ xdut in out vdd 0 csa
 * the set supply, for the control section
 .csparam vdd_set = 'vdd'
 
+* gear integration and finer steps on a false root, as in the supply bench
+.option method=gear
+
 .control
 * the quiescent point of the supply bench, the end of a supply ramped over
-* 0.5 ms and held to 1 ms, because the .op can land on false roots of the
+* 0.5 ms and held to 1.5 ms, because the .op can land on false roots of the
 * res_xhigh_po body model. The device probes read what ngspice keeps from
-* the last time point; at ss_cold, where the .op holds, Vdsat, gm, Id and Cgg
-* came within 0.12 % of the .op's.
+* the last time point, which is the end of the attempt taken; at ss_cold,
+* where the .op holds, Vdsat, gm, Id and Cgg came within 0.12 % of the .op's.
 let ramp = vector(4)
 let ramp[0] = 0
 let ramp[1] = 0
 let ramp[2] = 0.5m
 let ramp[3] = vdd_set
 alter @vsupply[pwl] = ramp
-tran 5u 1m 0 5u
+set settled = 0
+foreach step 5u 2u 1u
+  if $settled = 0
+    tran $step 1.5m 0 $step
+    let last = length(time) - 1
+    set inside = 1
+    foreach node out in xdut.x xdut.b xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
+      if v($node)[last] < -0.1
+        echo "the slow power-up with steps of $step put $node below ground"
+        set inside = 0
+      end
+      if v($node)[last] > vdd_set + 0.1
+        echo "the slow power-up with steps of $step put $node above the supply"
+        set inside = 0
+      end
+    end
+    if i(vsupply)[last] > 0
+      echo "the slow power-up with steps of $step drove current into the supply"
+      set inside = 0
+    end
+    if $inside = 1
+      set settled = 1
+      set quiet_plot = $curplot
+      set quiet_step = $step
+    end
+  end
+end
+if $settled = 0
+  echo "no slow power-up ended inside the rails"
+  let voided = no_such_vector
+  set quiet_plot = $curplot
+  set quiet_step = 0
+end
+setplot $quiet_plot
 let last = length(time) - 1
+let quiet_step_us = 1e6 * $quiet_step
+print quiet_step_us
 
-* a point at the wrong supply or with a port or a node of the feedback
-* network outside the rails is no operating point, and the run is voided
+* a point at the wrong supply is no operating point, and the run is voided
 if abs(v(vdd)[last] - vdd_set) > 1m
   echo "the slow power-up did not end at the set supply"
   let voided = no_such_vector
-end
-foreach node in in out xdut.x xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
-  if v($node)[last] < -0.1
-    echo "the quiescent point put $node below ground"
-    let voided = no_such_vector
-  end
-  if v($node)[last] > vdd_set + 0.1
-    echo "the quiescent point put $node above the supply"
-    let voided = no_such_vector
-  end
 end
 
 * Vds - Vdsat of a leaf, Vsd - |Vdsat| for the pfets. The kit's pfets report

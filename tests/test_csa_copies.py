@@ -88,7 +88,7 @@ def simulate(config):
         "signoff", "sim", str(config), "supply", "--schematic", "--corner", CORNER,
         "--samples", "0", "-j", "1", "--out", str(config.parent / "out"),
     ]
-    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         return f"signoff sim failed for {config}:\n{output}"

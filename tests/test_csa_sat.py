@@ -45,8 +45,8 @@ UNPROBED = {"diode_n", "diode_n_short", "diode_p4", "cap_n_filter", "cap_p_filte
 FIGURE = re.compile(r"^(\w+_mv) = (\S+)$")
 LEAST = re.compile(r"^least margin at ((?:xbias\.)?\w+\.xm\d+) (\w+)$")
 BLOCK = re.compile(r"^foreach leaf (.*)\n\s*let margin = (.*)$", re.MULTILINE)
-ELEMENT = re.compile(r"^(?:[vicrlex]\w* .*|\.(?:param|csparam|nodeset|ic|op|temp) .*)$", re.MULTILINE | re.IGNORECASE)
-QUIESCENT = re.compile(r"^let ramp = vector\(4\)$.*?^foreach node in .*?^end$", re.MULTILINE | re.DOTALL)
+ELEMENT = re.compile(r"^(?:[vicrlex]\w* .*|\.(?:param|csparam|nodeset|ic|op|temp|options?) .*)$", re.MULTILINE | re.IGNORECASE)
+QUIESCENT = re.compile(r"^let ramp = vector\(4\)$.*?^setplot \$quiet_plot$", re.MULTILINE | re.DOTALL)
 
 
 def uncommented(text):
@@ -80,7 +80,7 @@ def simulate(config, corners, defines=None, jobs=1):
     with tempfile.TemporaryDirectory() as folder:
         result = subprocess.run(
             command + ["--out", folder],
-            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
         )
         for corner in corners:
             log = Path(folder, "spec", "sat", corner, "run.log")
@@ -140,7 +140,6 @@ class CsaSatDeck(unittest.TestCase):
                     own = [uncommented(found) for found in pattern.findall(deck.split(".control")[part])]
                     self.assertEqual(own, [uncommented(found) for found in pattern.findall(bench.split(".control")[part])])
                     self.assertTrue(own)
-            self.assertNotRegex(deck, r"(?im)^\s*\.?options?\b")
             self.assertNotRegex(deck, r"(?im)^\s*(op|\.op|\.nodeset|\.ic)\b")
 
     def test_bias_leaves_as_in_bias_study(self):

@@ -184,6 +184,13 @@ class SupplyCalibration(unittest.TestCase):
     def test_source_above_supply(self):
         self.check_void("source_above_supply", "no_such_vector")
 
+    # current back into the supply after every attempt
+    def test_current_into_supply(self):
+        code, output, figures = simulate("idd_negative", "ua")
+        self.assertNotEqual(code, 0, output)
+        self.assertEqual(summary(output), {}, output)
+        self.assertIn("no_such_vector", output)
+
     def test_no_f(self):
         self.check_void("no_f", "xdut.f")
 

@@ -13,13 +13,26 @@ xsink F sink_gate sink_s VSS sink_n
 xsink_deg sink_s VSS VSS res_3k
 xsink_diode sink sink sink_d VSS diode_n
 xsink_diode_deg sink_d VSS VSS res_298k
-xsink_filter sink sink_gate VSS res_3m
-xsink_cap VSS sink_gate VSS VSS cap_n_filter
+
+* sink gate filter, 12 Mohm into two filter capacitors
+xsink_filter1 sink sink_f1 VSS res_3m
+xsink_filter2 sink_f1 sink_f2 VSS res_3m
+xsink_filter3 sink_f2 sink_f3 VSS res_3m
+xsink_filter4 sink_f3 sink_gate VSS res_3m
+xsink_cap1 VSS sink_gate VSS VSS cap_n_filter
+xsink_cap2 VSS sink_gate VSS VSS cap_n_filter
 
 * nfet cascode, its gate one diode over 40 segments, which puts F near 0.64 V
-xcascode_n OUT casn F VSS cascode_n
+xcascode_n OUT casn_gate F VSS cascode_n
 xcasn_diode casn casn casn_r VSS diode_n_short
 xcasn_res casn_r VSS VSS res_628k
+
+* casn gate filter, 12 Mohm into one filter capacitor
+xcasn_filter1 casn casn_f1 VSS res_3m
+xcasn_filter2 casn_f1 casn_f2 VSS res_3m
+xcasn_filter3 casn_f2 casn_f3 VSS res_3m
+xcasn_filter4 casn_f3 casn_gate VSS res_3m
+xcasn_cap VSS casn_gate VSS VSS cap_n_filter
 
 * output source, 64 pfet leaves under res_8k, mirrored from four leaves
 * under res_125k through the gate filter; a quarter of a microampere a leaf
@@ -28,13 +41,22 @@ xsource_p P source_gate source_s VDD array_p64
 xsource_deg VDD source_s VSS res_8k
 xsource_diode source source source_d VDD diode_p4
 xsource_diode_deg VDD source_d VSS res_125k
-xsource_filter source source_gate VSS res_3m
+
+* source gate filter, 12 Mohm into one filter capacitor
+xsource_filter1 source source_f1 VSS res_3m
+xsource_filter2 source_f1 source_f2 VSS res_3m
+xsource_filter3 source_f2 source_f3 VSS res_3m
+xsource_filter4 source_f3 source_gate VSS res_3m
 xsource_cap VDD source_gate VDD VDD cap_p_filter
 
 * pfet cascode, its gate one diode under 22 segments, which puts P near 1.45 V
-xcascode_p OUT casp P VDD array_p64
+xcascode_p OUT casp_gate P VDD array_p64
 xcasp_diode casp casp casp_r VDD diode_p4
 xcasp_res VDD casp_r VSS res_345k
+
+* casp gate filter, 3 Mohm into one filter capacitor
+xcasp_filter casp casp_gate VSS res_3m
+xcasp_cap VDD casp_gate VDD VDD cap_p_filter
 
 * feedback capacitor, bottom plate on OUT
 xcf IN OUT mim_1p

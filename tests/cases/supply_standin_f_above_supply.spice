@@ -3,6 +3,7 @@
 idd VDD VSS dc 100u
 vout OUT VSS dc 1.05
 vx x VSS dc 0.36
+vb b VSS dc 0.4
 vref ref VSS dc 0.35
 vf f VSS dc 1.91
 vp p VSS dc 1.2

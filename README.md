@@ -13,7 +13,7 @@ gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn
 | tests/ | unit and calibration tests, tests/cases/ for inputs written here |
 | doc/ | primitive manual, datasheets of csa and csa_bias, and design review |
 | rules/ | layout rule scripts, the guard ring check |
-| study/ | configurations of runs made by hand outside CI, such as the passive corners, the loop and saturation of csa_bias, and the saturation, operating point and noise shares of csa, and one input leaf |
+| study/ | configurations of runs made by hand outside CI, such as the passive corners, the loop and saturation of csa_bias, and the saturation, operating point and noise shares of csa, and one input leaf, with study/enc_cdet.py, which plots ENC against Cdet into doc/csa_enc_cdet.svg, and study/area.py, which sums the LEF boxes of csa's instances |
 
 ## Tools
 
@@ -25,6 +25,6 @@ The build needs Magic, netgen, ngspice, KLayout, tclsh, Python 3 with KLayout's 
 
 `make test` builds, runs the unit and calibration tests (`make unit`), checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. Every row of csa_bias and csa stands in signoff/csa_pad.toml. Until a cell is laid out, `signoff run` judges its rows on the schematic as the items ROW/schematic (spec:ib_rs_mc/schematic, for example), and the layout items wait on signoff/pending. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-`make unit` runs the test modules side by side, `UNIT_JOBS` (4) at a time, keeps each module's output together and ends it with the module's time in seconds. test_csa_copies and test_csa_sat each run three simulations of the whole CSA at once, of about 2 GB each.
+`make unit` runs the test modules side by side, `UNIT_JOBS` (4) at a time, keeps each module's output together and ends it with the module's time in seconds. test_csa_copies and test_csa_sat each run three simulations of the whole CSA at once, and test_noise_shares two, of about 2 GB each.
 
 After a change to a generator or an instance, copy the rebuilt views into views/ (`cp build/lib/*.spice build/lib/*.lef views/`) so that the rebuilt check holds.
