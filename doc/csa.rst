@@ -82,7 +82,7 @@ The figures below are from the supply bench in ``signoff run signoff/csa_pad.tom
 
 sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40 samples at tt of the same run give the figures below. Sample 40 drove current back into the supply at the end of its fast power-up in that run, before the bench retried such an end; a run of its deck with the retry took the 2 us attempt and gave 0.0054 % and 0.018 mV, which the table holds. Samples 23 and 30 each took one power-up at 2 us.
+The 40 samples at tt of the same run give the figures below. Sample 40 drove current back into the supply at the end of its fast power-up in that run, before the bench retried such an end, and a run of its deck with the retry took the 2 us attempt and gave 0.0054 % and 0.018 mV, which the table holds. Samples 23 and 30 each took one power-up at 2 us. The CI run of this landing gave the same 40 samples, with samples 23, 30 and 40 each taking one power-up at 2 us.
 
 .. csv-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The five largest shares, in electrons:
    "ff_cold", "xcompensation_n 343", "xinput 244", "xdivider_p 151", "xsink_deg_body 104", "xsink 93"
    "ff_hot", "xinput 416", "xcompensation_n 322", "xsink 204", "xsink_deg_body 203", "xdivider_p 203"
 
-Every line is within the plan at tt, and at ff_hot the two legs at IN are 1 e- over it. Their shot noise is the largest term after M1. The legs carry Ib/400 of the conveyor, 11.3 nA against the plan's 8.5 nA, and Ib Rs must stay at 150 mV or more (row ib_rs), so the legs' current comes down only with Rs up, which moves the decay, and it was left as it is. On copies of the schematic made by tests/test_noise_shares.py, the same share is 1535 e- at tt without the CASN filter and 297 e- with the sink's filter back at 12.5 kHz (a run of the test while the seeding power-up was held to 1 ms, in which the CSA itself gave 95.5 e- at tt and 114.0 e- at ff_hot).
+Every line is within the plan at tt, and at ff_hot the two legs at IN are 1 e- over it. Their shot noise is the largest term after M1. The legs carry Ib/400 of the conveyor, 11.3 nA against the plan's 8.5 nA, and Ib Rs must stay at 150 mV or more (row ib_rs), so the legs' current comes down only with Rs up, which moves the decay, and it was left as it is. On copies of the schematic made by tests/test_noise_shares.py, the same share is 1516 e- at tt without the CASN filter and 297 e- with the sink's filter back at 12.5 kHz, against 94.3 e- at tt and 113.3 e- at ff_hot on the CSA itself (the CI run of this landing).
 
 Sizing
 ~~~~~~
