@@ -3,11 +3,17 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS = primitives csa_pad
-# a transient of the whole CSA holds about 2 GB, so runs are capped
-JOBS ?= 6
-# test modules run side by side, some of them with simulations of their own
+# a run of the whole CSA holds 2.2 to 2.9 GB, so seven of them fit the
+# machine's 23 GB with room to spare
+JOBS ?= 7
+# test modules run side by side, some of them with simulations of their own;
+# the modules that run two or three simulations of the whole CSA at once
+# go two at a time beside the others, to stay inside the machine's memory
 UNIT_JOBS ?= 4
+HEAVY_JOBS ?= 2
 UNIT_TESTS = $(sort $(patsubst tests/%.py,%,$(wildcard tests/test_*.py)))
+HEAVY_TESTS = test_csa_copies test_csa_loops test_csa_sat test_noise_shares
+LIGHT_TESTS = $(filter-out $(HEAVY_TESTS),$(UNIT_TESTS))
 
 LEAVES = $(wildcard leaf/*.mag)
 SOURCES = $(wildcard lib/*.tcl) blocks/csa/pad.tcl
@@ -36,8 +42,12 @@ rings: all
 	done < build/gds/rings.list; \
 	exit $$status
 
-unit:
-	@$(MAKE) --no-print-directory -k -j $(UNIT_JOBS) --output-sync=target $(UNIT_TESTS)
+unit: all
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j $(UNIT_JOBS) --output-sync=target $(LIGHT_TESTS) & light=$$!; \
+	$(MAKE) --no-print-directory -k -j $(HEAVY_JOBS) --output-sync=target $(HEAVY_TESTS) || status=1; \
+	wait $$light || status=1; \
+	exit $$status
 
 $(UNIT_TESTS): all
 	@start=$$(date +%s); \

@@ -1,21 +1,17 @@
 #!/usr/bin/env python3
 
 import math
-import os
 import re
-import struct
-import subprocess
 import sys
 from pathlib import Path
+
+from quiescent import BenchError, check_op, ngspice, run_settings, seed, setting, spice_number
 
 ELECTRON = 1.602176634e-19
 PEAKING = 500e-9
 WINDOW = 1.5e-6
 CHARGE = 1e-15
 SLOPE_STEP = 5e-12
-
-# the quiescent point of .op must agree with the end of the power-up
-OP_TOLERANCE = 2e-3
 
 KIT_UNIT = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d)p(\d\d))?$", re.I)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -38,10 +34,6 @@ rbody private 0 {rbody}
 gbody r0 r1 private 0 {1/(rbody+2*rhead)}
 .ends noisy_xhigh_po
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 def logical_lines(text):
@@ -93,90 +85,6 @@ def wrap(text):
     return WRAPPER + "\n".join(out) + "\n", count
 
 
-def last_point(path):
-    """Every node voltage at the last time point of an ngspice binary raw file."""
-    data = Path(path).read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise BenchError(f"{path} is no binary raw file")
-    lines = data[:marker].decode(errors="replace").splitlines()
-    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split("\t")[2] for index in range(count)]
-    except (KeyError, ValueError, IndexError) as error:
-        raise BenchError(f"unreadable header in {path}: {error}")
-    body = data[marker + len(b"Binary:\n"):]
-    if points < 2 or len(body) < 8 * count * points:
-        raise BenchError(f"{path} holds {points} points, short of a power-up")
-    last = struct.unpack_from(f"<{count}d", body, 8 * count * (points - 1))
-    return dict(zip(names, last))
-
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no such (vector|device|command)|"
-                   r"simulation\(s\) aborted|unable to open|undefined parameter|too (few|many) parameters|"
-                   r"could not find|out of interval", re.I | re.M)
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?", re.M)
-
-
-def ngspice(deck, folder, name):
-    """Run one deck and return its printed values; any error line or a crash stops the bench."""
-    path = Path(folder, f"{name}.sp")
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    Path(folder, f"{name}.out").write_text(log)
-    found = ERROR.search(log)
-    if result.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed in {name}.sp: {reason}")
-    values = {}
-    for key, text, at in VALUE.findall(log):
-        try:
-            values[key.lower()] = float(text.rstrip(","))
-            if at:
-                values[f"{key.lower()}_at"] = float(at)
-        except ValueError:
-            pass
-    return values
-
-
-def spice_number(text):
-    """A SPICE value such as 10p or 1.5e-12."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not found:
-        raise BenchError(f"unreadable value: {text!r}")
-    return float(found.group(1)) * scale.get(found.group(2), 1.0)
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-POWER_UP = """\
-* power-up of the CSA, whose end seeds the noise bench's .op
-.include "{header}"
-.include "{cells}"
-vsupply vdd 0 dc 0 pwl(0 0 0.5m {{vdd}})
-cdet in 0 {cdet}
-cload out 0 {cload}
-xdut in out vdd 0 csa
-.option method=gear
-.control
-set num_threads=1
-tran 20u 1.5m 0 20u
-set filetype=binary
-write powerup.raw
-.endc
-.end
-"""
-
 # shaper: a buffer, then CR and RC of 1 ohm and PEAKING farads, every
 # resistor a transconductance to its own node, so the shaper is noiseless
 NOISE = """\
@@ -220,33 +128,6 @@ tran 50n {window} 0 50n
 meas tran high_{tag} max v(shaped)
 meas tran low_{tag} min v(shaped)
 """
-
-
-def seed(folder, header, cells, cdet, cload):
-    """Power the CSA up slowly and write its end state as .nodeset lines."""
-    ngspice(POWER_UP.format(header=header, cells=cells, cdet=cdet, cload=cload), folder, "powerup")
-    state = last_point(Path(folder, "powerup.raw"))
-    supply = spice_number(setting("SIGNOFF_VDD"))
-    if abs(state.get("v(vdd)", 0.0) - supply) > 1e-3:
-        raise BenchError("the power-up did not end at the set supply")
-    for node in ("in", "out", "xdut.x", "xdut.ref", "xdut.b"):
-        value = state.get(f"v({node})")
-        if value is None:
-            raise BenchError(f"the power-up wrote no voltage of {node}")
-        if not -0.1 < value < supply + 0.1:
-            raise BenchError(f"the power-up left {node} at {value:.4g} V, outside the rails")
-    lines = [f".nodeset {name}={value:.9g}" for name, value in state.items()
-             if name.startswith("v(") and "#" not in name and name != "v(vdd)"]
-    Path(folder, "nodeset.spice").write_text("\n".join(lines) + "\n")
-    return state
-
-
-def check_op(values, state):
-    for name, node in (("in_op", "in"), ("out_op", "out"), ("x_op", "xdut.x")):
-        if name not in values:
-            raise BenchError(f"the .op printed no {name}")
-        if abs(values[name] - state[f"v({node})"]) > OP_TOLERANCE:
-            raise BenchError(f".op put {node} at {values[name]:.4f} V, {state[f'v({node})']:.4f} V after the power-up")
 
 
 def peak(values, tag):
@@ -374,15 +255,7 @@ def main(arguments):
     study = arguments == ["--shares"]
     if arguments and not study:
         raise BenchError(f"unknown arguments: {' '.join(arguments)}")
-    folder = Path(setting("SIGNOFF_DIR"))
-    header = Path(setting("SIGNOFF_HEADER"))
-    netlist = Path(setting("SIGNOFF_NETLIST"))
-    cdet = spice_number(setting("SIGNOFF_CDET"))
-    cload = spice_number(setting("SIGNOFF_CLOAD"))
-    if not netlist.is_file() or not header.is_file():
-        raise BenchError(f"missing {netlist if not netlist.is_file() else header}")
-    if cdet <= 0 or cload < 0:
-        raise BenchError("the detector capacitance must be positive and the load not negative")
+    folder, header, netlist, cdet, cload = run_settings()
     cells_text = netlist.read_text()
     wrapped, count = wrap(cells_text)
     cells = folder / "wrapped.spice"

@@ -30,6 +30,11 @@ schematic = "build/lib/{{cell}}.spice"
 [[bench]]
 name = "supply"
 deck = "bench/supply.sp"
+
+[[bench]]
+name = "decay"
+command = "python3 bench/quiescent.py bench/decay.sp"
+cell = "csa"
 """
 
 CELL = """
@@ -77,39 +82,50 @@ def configure(name, cells=None):
     return config
 
 
-def run_folder(config):
-    return ROOT / config.parent / "out" / "spec/supply" / CORNER
+# the supply bench is a deck and logs to run.log; the decay bench is a
+# command, whose run folder is named with its detector and load
+BENCHES = {
+    "supply": ([], CORNER, "run.log", ("idd_ua", "idd_tc_ua", "k_t")),
+    "decay": (["--at", "cdet=10p", "--at", "cload=1p"], f"{CORNER}_cdet_10p_cload_1p", "command.log",
+              ("tau_us", "tau_tc_us", "k_t")),
+}
 
 
-def simulate(config):
-    """Run the supply bench on the schematics at ss_hot; return the figures of its run.log, or the output of a
-    run that signoff did not accept."""
+def run_folder(config, bench="supply"):
+    return ROOT / config.parent / "out" / bench / "spec" / bench / BENCHES[bench][1]
+
+
+def simulate(config, bench):
+    """Run one bench on the schematics at ss_hot; return the figures of its log, or the output of a run that
+    signoff did not accept."""
+    extra, _, log, needed = BENCHES[bench]
     command = [
-        "signoff", "sim", str(config), "supply", "--schematic", "--corner", CORNER,
-        "--samples", "0", "-j", "1", "--out", str(config.parent / "out"),
+        "signoff", "sim", str(config), bench, "--schematic", "--corner", CORNER,
+        "--samples", "0", "-j", "1", "--out", str(config.parent / "out" / bench), *extra,
     ]
     result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         return f"signoff sim failed for {config}:\n{output}"
-    if not re.search(rf"^supply {CORNER}: ", output, re.MULTILINE):
+    if not re.search(rf"^{bench} {CORNER}\b[^:\n]*: ", output, re.MULTILINE):
         return f"no figures for {config}:\n{output}"
     figures = {}
-    for line in (run_folder(config) / "run.log").read_text().splitlines():
+    for line in (run_folder(config, bench) / log).read_text().splitlines():
         found = FIGURE.match(line.strip())
         if found is not None:
             figures[found[1]] = float(found[2])
-    missing = [name for name in ("idd_ua", "idd_tc_ua", "k_t") if name not in figures]
+    missing = [name for name in needed if name not in figures]
     if missing:
-        return f"{', '.join(missing)} missing from the run.log of {config}"
+        return f"{', '.join(missing)} missing from the {log} of {config}"
     return figures
 
 
 class ResistorTemperature(unittest.TestCase):
-    """The k(T) of the supply bench against a second simulation with every res_xhigh_po body shortened by k(125 C)."""
+    """The k(T) of the supply and decay benches against a second simulation with every res_xhigh_po body
+    shortened by k(125 C)."""
 
-    # one run of the supply bench takes about 50 s on one core, so the three
-    # copies run side by side
+    # a run of either bench takes one to two minutes on one core, so three
+    # run side by side
     @classmethod
     def setUpClass(cls):
         cls.configs = {
@@ -118,11 +134,12 @@ class ResistorTemperature(unittest.TestCase):
             "wrong_sign": configure("wrong_sign", {cell: scaled(cell, k_t(125, tc1=2.47e-3)) for cell in RESISTORS}),
         }
         with ThreadPoolExecutor(WORKERS) as pool:
-            runs = {name: pool.submit(simulate, config) for name, config in cls.configs.items()}
-            cls.results = {name: run.result() for name, run in runs.items()}
+            runs = {(name, bench): pool.submit(simulate, config, bench)
+                    for bench in BENCHES for name, config in cls.configs.items()}
+            cls.results = {key: run.result() for key, run in runs.items()}
 
-    def figures(self, name):
-        result = self.results[name]
+    def figures(self, name, bench="supply"):
+        result = self.results[name, bench]
         if isinstance(result, str):
             self.fail(result)
         return result
@@ -130,8 +147,12 @@ class ResistorTemperature(unittest.TestCase):
     def error(self, name):
         return self.figures(name)["idd_ua"] / self.figures("unchanged")["idd_tc_ua"] - 1
 
+    def tau_error(self, name):
+        return self.figures(name, "decay")["tau_us"] / self.figures("unchanged", "decay")["tau_tc_us"] - 1
+
     def test_unchanged(self):
         self.assertAlmostEqual(self.figures("unchanged")["k_t"], 0.78, delta=1e-6)
+        self.assertAlmostEqual(self.figures("unchanged", "decay")["k_t"], 0.78, delta=1e-6)
 
     # at the end of the slow power-up the copy drew 138.6 uA against 137.0 uA
     # of idd_tc_ua of the unchanged CSA, 1.1 % above
@@ -152,6 +173,14 @@ class ResistorTemperature(unittest.TestCase):
     # the end of the slow power-up, 39 % below
     def test_wrong_sign(self):
         self.assertGreater(abs(self.error("wrong_sign")), 0.02)
+
+    # tau follows Rs, the REF divider and the follower's bias, all of them
+    # res_xhigh_po strings
+    def test_decay_coefficient(self):
+        self.assertLess(abs(self.tau_error("body_k")), 0.02)
+
+    def test_decay_wrong_sign(self):
+        self.assertGreater(abs(self.tau_error("wrong_sign")), 0.02)
 
 
 if __name__ == "__main__":

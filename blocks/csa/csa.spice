@@ -74,6 +74,12 @@ xconveyor_load conveyor_load conveyor_out VSS VSS mirror_n_load
 xdivider_n X conveyor_out divided VSS VSS mirror_n_20to1
 xdivider_p divided IN VDD VDD mirror_p_20to1
 
+* MO's gate is the conveyor loop's dominant pole, and X, behind Rs, its
+* second one; 4 pF more on the gate hold the loop's phase margin above
+* 45 degrees at the cold corners
+xconveyor_comp1 conveyor_out VSS mim_2p
+xconveyor_comp2 conveyor_out VSS mim_2p
+
 * compensation leg, Ib/400 out of IN
 xcompensation_p ibcopy compensation VDD VDD mirror_p_20to1
 xcompensation_n compensation compensation IN VSS VSS mirror_n_20to1

@@ -1,0 +1,21 @@
+* ideal integrator of 1 pF with OUT = 1.05 + u + 0.05 u^2 + 3 u^3, u the integrator's output step,
+* and X moving most for a step of 10 mV
+.subckt csa IN OUT VDD VSS
+vhold hold VSS dc 1.05
+rhold hold VSS 1meg
+eamp int VSS hold IN 1e5
+cf IN int 1p
+rf IN int 1g
+bout OUT VSS v = 1.05 + v(int, IN) + 0.05 * v(int, IN)^2 + 3 * v(int, IN)^3
+rout OUT VSS 1meg
+vref ref VSS dc 0.35
+rref ref VSS 1meg
+
+* 5 mV times (u / 10 mV)^2 exp(1 - (u / 10 mV)^2), halved for a rising u, through 100 ns
+bmove move VSS v = v(ref) + 0.005 * (0.75 - 0.25 * sgn(v(int, IN))) * (v(int, IN) / 0.01)^2 * exp(1 - (v(int, IN) / 0.01)^2)
+rmove move VSS 1meg
+rx move x 100k
+cx x VSS 1p
+vb b VSS dc 0.4
+rb b VSS 1meg
+.ends csa

@@ -1,0 +1,20 @@
+* ideal integrator of 1 pF and 20 Meg behind a pole of 20 ns, with 0.111 mV more step from 210 to 300 ns and 0.06 mV from 510 to 600 ns
+.subckt csa IN OUT VDD VSS
+vhold hold VSS dc 1.05
+rhold hold VSS 1meg
+eamp int VSS hold IN 1e5
+cf IN int 1p
+rf IN int 20meg
+rpole int pole 1k
+cpole pole VSS 20p
+eout OUT bump pole VSS 1
+rout OUT VSS 1meg
+vbump bump VSS pwl(0 0 200n 0 210n -0.111m 300n -0.111m 310n 0 500n 0 510n -0.06m 600n -0.06m 610n 0)
+rbump bump VSS 1meg
+vx x VSS dc 0.36
+rx x VSS 1meg
+vref ref VSS dc 0.35
+rref ref VSS 1meg
+vb b VSS dc 0.4
+rb b VSS 1meg
+.ends csa
