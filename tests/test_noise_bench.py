@@ -238,7 +238,8 @@ class BenchOnIntegrators(unittest.TestCase):
     def run_case(self, case):
         code, output, figures = simulate(case)
         self.assertEqual(code, 0, output)
-        self.assertEqual(sorted(figures), ["enc_e", "slope_e_pf"], output)
+        self.assertEqual(sorted(figures), ["enc_e", "quiet_step_us", "slope_e_pf"], output)
+        self.assertEqual(figures["quiet_step_us"], 20, output)
         return figures
 
     def check_enc(self, case, expected, above):
