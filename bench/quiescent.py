@@ -12,7 +12,10 @@ OP_TOLERANCE = 2e-3
 
 # finer power-up steps are tried only when an end leaves the rails
 STEPS = ("20u", "5u", "2u")
-RAIL_NODES = ("in", "out", "xdut.x", "xdut.ref", "xdut.b")
+# the supply bench's list: the ports, the feedback network's nodes, the
+# folding node, the source's cascode node and the two degenerated sources,
+# where false roots of the res_xhigh_po body have shown
+RAIL_NODES = ("in", "out", "xdut.x", "xdut.ref", "xdut.b", "xdut.f", "xdut.p", "xdut.sink_s", "xdut.source_s")
 
 
 class BenchError(Exception):

@@ -41,6 +41,7 @@ Circuit
    "xrs", "res_50k", "Rs from B to X"
    "xref_divider, xreplica", "res_ref, replica_long", "REF: the replica follower, 4 nfet_long leaves, a fifth of the follower, on the 1.05 V tap, biased by REPLICA"
    "xconveyor, xconveyor_load", "pair_p_conveyor, mirror_n_load", "conveyor amplifier comparing X with REF, its tail fed by CONVEYOR"
+   "xconveyor_comp1, xconveyor_comp2", "mim_2p", "compensation of the conveyor loop, 4 pF from MO's gate to VSS (Stability)"
    "xdivider_n, xdivider_p", "mirror_n_20to1, mirror_p_20to1", "MO, the 20-unit side of the nfet divider with its drain on X, then the pfet divider into IN"
    "xcompensation_p, xcompensation_n", "mirror_p_20to1, mirror_n_20to1", "compensation leg, Ib/400 out of IN, fed by IBCOPY"
 
@@ -158,7 +159,7 @@ Noise
 
 ENC is measured by the noise bench, bench/noise.py, a command that signoff runs once for each corner with Cdet 10 pF and Cload 1 pF. It copies the netlist that it is given and wraps every res_xhigh_po unit in it, because the kit writes the body as a resistance that depends on its own voltage and ngspice turns that into a noiseless behavioural source. Only the two heads, about 190 ohm together, would keep their noise. The wrapper adds a resistor of the body's value, from the kit's rbody0 with its current-crowding term below 0.69 um, from a private node to ground, and a transconductance driven by that node across the unit. Its gain is one over the unit's whole resistance, heads included, so the current is the Norton form of the body's noise behind its heads and a short unit reads 4kTR as well as a long one. The private node carries no current, so the wrapper moves no node at DC. It accepts the unit in the forms that the schematic views and Magic's extraction write (``sky130_fd_pr__res_xhigh_po_0p69 l=5``, or the kit's base name with ``w=`` and ``l=``) and stops on any other line that names the resistor.
 
-The bench then powers the CSA up over 0.5 ms, held to 1.5 ms with gear steps of at most 20 us, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. The run is voided when IN, OUT or X of the .op lies more than 2 mV from the power-up, or when a port or a feedback node ends outside the rails. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
+The bench then takes its quiescent point from bench/quiescent.py, which the pulse, linearity and decay benches share (Charge response). It powers the CSA up over 0.5 ms, held to 1.5 ms by gear with steps of at most 20 us and the KLU solver, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. A power-up that leaves IN, OUT, X, REF or B more than 0.1 V outside the rails is run again with steps of 5 us and then 2 us, and the run is voided when no attempt ends inside them or when IN, OUT or X of the .op lies more than 2 mV from the power-up. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
 
 The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic. Every corner meets the enc row (at most 900 e-), and the hot corners stay under the 700 e- of the plan. The slope misses its stretch row (at most 20 e-/pF) at the two hot corners.
 
@@ -235,6 +236,92 @@ Bench time
 ~~~~~~~~~~
 
 Before the gate filters, one run of the noise bench took 56 s at tt on one core (``signoff sim signoff/csa_pad.toml noise --schematic --corner tt -j 1``), against the plan's 30 s. With the filters and the seeding power-up held to 1.5 ms, a run took 215 s on average and 241 s at most in ``signoff run signoff/csa_pad.toml --only spec``, on six jobs with two more runs beside them, and was not timed alone. ngspice's own account of the two decks (``rusage``, a one-off run on an idle machine) gives about 15 s for the seeding power-up with steps of at most 20 us, and 40 s for the noise deck: 5.5 s to read the netlist, 5 s for the seeded .op, and about 6 s for each .noise and 9 s for each transient, at Cdet and at Cdet + 5 pF. The bench runs at the five corners alone.
+
+Charge response
+---------------
+
+The pulse, linearity and decay benches (bench/pulse.sp, bench/linearity.sp and bench/decay.sp) are ngspice decks that bench/quiescent.py runs as signoff commands. It powers the CSA up as the noise bench does, writes every node at the end of the power-up as a .nodeset, inserts the kit, the cells and the nodesets after the deck's title line, and runs the deck. Each deck's transient solves its own DC point from those seeds, and the run is voided when IN, OUT or X at the start of a transient lies more than 2 mV from the power-up. The decks read node voltages only, so they run unchanged on the extracted netlist.
+
+The charge is a current of 10 ns into IN, between the half-points of 1 ns edges, 0.1 uA for 1 fC, through the bench's 10 pF detector with 1 pF on OUT. A positive charge is a current into IN and moves OUT down. The decks integrate with trapezoidal steps and the KLU solver. In one-off runs of the pulse deck at tt (not committed), gear with steps of at most 10 ns read the rise as 44.5 ns against 46.6 ns with trapezoidal steps of 10 ns and of 2 ns, and gear read inl_pos_pct as 0.27 % where trapezoidal steps give 0.03 %, because gear damps the fast edge.
+
+Pulse
+~~~~~
+
+The pulse bench injects 1 fC and runs 2 us with steps of at most 10 ns. gain_mv_fc is the peak of the output step, of either sign, over the charge, and rise_ns the time from 10 % to 90 % of that peak. The step decays with the feedback resistor from the moment it forms, so overshoot_pct compares the output with an exponential through the step at 1 us and 2 us, extended back over the rise, and reports the largest excursion beyond it over the peak (zero when the output never exceeds it). The run is voided if the output has not peaked by 1 us.
+
+TABLE_PULSE
+
+Both loops are well damped at every corner (Stability). The rise is 35.6 to 59.6 ns against 100 ns, with the plan's estimate of about 52 ns at tt and 77 ns at 125 C, because the output sees less load than the estimate took. The gain is 0.2 to 0.5 % above 1/Cf of the 0.9984 pF array as simulated, so Ct/(A0 Cf) is well under the 3 % of finding 1.
+
+.. figure:: csa_pulse.svg
+
+   OUT for 1 fC at the five corners, from the pulse bench (``python3 study/charge_plots.py``).
+
+Linearity
+~~~~~~~~~
+
+The linearity bench injects ten charges of 10 to 100 fC of each polarity, each in a transient of its own of 1 us with steps of at most 20 ns. The step of each run is the peak of OUT from its start, in the direction that the polarity sets, and a run whose output moves the other way or peaks after 0.8 us is voided. inl_pos_pct and inl_neg_pct are the largest deviation of the ten steps of a polarity from the best line through zero, over that line's value at 100 fC. x_excursion_mv is the largest move of X against REF from its start, in any of the twenty runs.
+
+TABLE_LINEARITY
+
+Both INL figures stay far under the rows' 1 %, so MO carries the whole range at every corner, as finding 3 of the design review asked. X is not held within a few mV during the step, because the conveyor's loop is slower than the output. While the output forms, the follower carries it to B and X follows B for about 80 ns before the loop takes it back, and X then rings down to within 0.3 mV of REF by 1 us. The excursion grows in proportion to the charge, so the conveyor does not slew, and during the lag Rs carries less current, not more, so MO cannot cut off. ngspice's steps of 20 ns place each peak within about 0.004 % of full scale, by estimate.
+
+.. figure:: csa_linearity.svg
+
+   The twenty output steps at tt, the peak step against charge with the best line through zero, the deviation from that line, and X against REF (``python3 study/charge_plots.py``).
+
+Decay
+~~~~~
+
+The decay bench injects 1 fC and runs 100 us with steps of at most 250 ns. tau_us is the slope of a least-squares line through the logarithm of the step between the times when it has fallen to 80 % and to 20 % of its peak, on an even grid of 100 ns, and tau_tc_us is tau_us times k(T), because ngspice keeps every res_xhigh_po body at its 25 C value (Quiescent point). In one-off runs of the deck at tt (not committed), the 80 % and 20 % points came at 5.3468 us and 40.370 us with steps of at most 100 ns and at 5.3469 us and 40.373 us with 250 ns, 0.01 % apart in tau, so the coarser limit holds the figure at less than half the cost.
+
+TABLE_DECAY
+
+The simulated tau varies by 8 % over the corners, with af and the divider's channel-length shift, while the scaled one follows k(T) from 20.6 us at 125 C to 29.0 us at -40 C, inside the plan's 20 to 29 us and the row's 10 to 40 us. tests/test_csa_copies.py compares tau_tc_us at ss_hot with a second simulation on copies of every res_xhigh_po cell with each segment's length scaled by k(125 C) = 0.78 (TAU_COPY).
+
+.. figure:: csa_decay_temperature.svg
+
+   tau_us as simulated and tau_tc_us scaled by k(T) against temperature at the tt process (``python3 study/charge_plots.py``).
+
+Stability
+~~~~~~~~~
+
+The study study/csa_loops.py gives the phase margin and unity-gain frequency of the main loop and of the conveyor's local loop (``signoff sim study/csa.toml loops --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``), and tests/test_csa_loops.py holds each margin to at least 45 degrees at the five corners. It copies the netlist with each loop broken at a gate, M1's on IN for the main loop and MO's on the pair's output for the conveyor, by a 1 GH inductor, and drives the opened gate with 1 V of AC through a 1 F capacitor. A replica of the opened instance, its gate on the driving node and its other pins on copies of the real pins' voltages, keeps the driving node loaded by the gate capacitance that the break removes. Without the replicas the main loop read 9.26 MHz where it reads 7.0 MHz at tt, and the conveyor loop had no crossing at all. The break elements are shorted during the power-up and opened by alter before each .ac, and the .op after each .ac matched the checked one.
+
+The main loop's crossing at tt, 7.0 MHz, is 1.05 times the estimate gm1 (Cf/Ct) / Cout, with gm1 1.39 mS, Cf/Ct 0.069 and 2.3 pF at OUT.
+
+The figures below are from tests/test_csa_loops.py in a run of .ci/run on a clean clone, with the compensation in place.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "Main loop, margin (degrees)", "Main loop, crossing (MHz)", "Conveyor, margin (degrees)", "Conveyor, crossing (MHz)"
+   "tt", "85.5", "6.97", "64.5", "1.90"
+   "ss_cold", "85.1", "9.22", "56.6", "2.74"
+   "ss_hot", "84.6", "5.28", "71.9", "1.08"
+   "ff_cold", "85.6", "9.22", "57.0", "2.83"
+   "ff_hot", "85.1", "5.32", "72.5", "1.08"
+
+The conveyor's loop first read 36.3 degrees at 4.63 MHz at ss_cold and 36.4 degrees at 4.80 MHz at ff_cold, and 45.2 degrees at tt. MO's gate, the common gate of the divider's 21 units, is the loop's first pole, and X, behind Rs and the follower, its second, which the cold corners bring close to the crossing. Two mim_2p arrays from MO's gate to VSS, 4 pF, lower the crossing to 2.7 MHz at ss_cold and give 56.6 degrees there and 64.5 degrees at tt (the same study on a copy of the schematic, before the arrays went into blocks/csa/csa.spice). A break at the pair's gate, with a replica pair, gave 44.2 degrees at tt and 36.2 degrees at ss_cold before the arrays, within 1 degree of the break at MO's gate.
+
+Mismatch
+~~~~~~~~
+
+MISMATCH
+
+Faults
+~~~~~~
+
+Two planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Fault", "Patch", "Must fail", "Figures on the copy"
+   "feedback_doubled", "Cf built of mim_2p, eight MiM units, in blocks/csa/csa.spice", "spec:gain/schematic", "FD_FIGURES"
+   "divider_missized", "mirror_n_20to1 built 5:1 in lib/instances.tcl, rebuilt by ``make``", "spec:decay/schematic", "DM_FIGURES"
+
+mirror_n_20to1 is both MO's divider and the last stage of the compensation leg, so divider_missized leaves the quiescent currents at IN matched and only the signal current four times too large. Once csa is laid out, the same entries judge the layout items gain and decay.
 
 Rows
 ----

@@ -70,22 +70,27 @@ def sample_logs(arguments):
 
 
 def summarize(samples):
-    """Mean and sigma of each term, their root-sum-square, the baseline's sigma and the closure."""
+    """Mean, sigma and share of each term, their root-sum-square, the baseline's sigma and the closure.
+
+    A term's share is its covariance with the sum of the terms over the sum's
+    variance, so the shares add up to 100 % where the terms are correlated too."""
     if len(samples) < 2:
         raise SummaryError(f"{len(samples)} sample, and a sigma needs two or more")
+    sums = [sum(sample[name] for name in TERMS) for sample in samples]
+    spread = statistics.variance(sums)
     terms = {}
     for name in TERMS:
         values = [sample[name] for sample in samples]
-        terms[name] = (statistics.fmean(values), statistics.stdev(values))
+        share = 100 * statistics.covariance(values, sums) / spread if spread else math.nan
+        terms[name] = (statistics.fmean(values), statistics.stdev(values), share)
     ratios = {name: statistics.stdev([sample[name] for sample in samples]) for name in RATIOS}
     baseline_sigma_mv = 1e3 * statistics.stdev([sample["baseline_v"] for sample in samples])
-    sums = [sum(sample[name] for name in TERMS) for sample in samples]
     residuals = [sample["baseline_dev_mv"] - total for sample, total in zip(samples, sums)]
     worst = max(range(len(samples)), key=lambda index: abs(residuals[index]))
     return {
         "terms": terms,
         "ratios": ratios,
-        "rss_mv": math.sqrt(sum(sigma ** 2 for _, sigma in terms.values())),
+        "rss_mv": math.sqrt(sum(sigma ** 2 for _, sigma, _ in terms.values())),
         "sum_sigma_mv": statistics.stdev(sums),
         "baseline_sigma_mv": baseline_sigma_mv,
         "baseline_mean_v": statistics.fmean(sample["baseline_v"] for sample in samples),
@@ -97,9 +102,9 @@ def summarize(samples):
 
 
 def report(summary, logs):
-    lines = [f"samples = {len(logs)}", "", f"{'term':<24}{'mean_mv':>10}{'sigma_mv':>10}"]
-    for name, (mean, sigma) in summary["terms"].items():
-        lines.append(f"{name:<24}{mean:>10.3f}{sigma:>10.3f}")
+    lines = [f"samples = {len(logs)}", "", f"{'term':<24}{'mean_mv':>10}{'sigma_mv':>10}{'share_pct':>11}"]
+    for name, (mean, sigma, share) in summary["terms"].items():
+        lines.append(f"{name:<24}{mean:>10.3f}{sigma:>10.3f}{share:>11.1f}")
     lines += ["", f"{'ratio error':<28}{'sigma_pct':>10}"]
     for name, sigma in summary["ratios"].items():
         lines.append(f"{name:<28}{sigma:>10.3f}")

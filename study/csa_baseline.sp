@@ -125,7 +125,10 @@ print term_divider_mv term_compensation_mv term_ib_mv term_input_mv
 * B sits V(B) - V(X) over X, the pair holds X at REF plus its offset, and
 * REF sits one replica Vgs under the tap, so OUT - 1.05 V is the tap's
 * error, plus the follower's Vgs less the replica's, plus X - REF, plus
-* V(B) - V(X). The nominal tap is 14 of the divider's 24 segments.
+* V(B) - V(X). The nominal tap is 14 of the divider's 24 segments. The
+* follower also carries the current in Rs, and its source rides on B
+* against a grounded body, so its term moves with that current by about
+* 1/gm + (gmbs/gm) Rs, over 20 kOhm at tt.
 let tap_v = 14 / 24 * v(vdd)
 let follower_vgs_v = v(out) - v(xdut.b)
 let replica_vgs_v = v(xdut.ref_gate) - v(xdut.ref)

@@ -35,6 +35,14 @@ class Sigmas(unittest.TestCase):
         self.assertAlmostEqual(found["closure_pct"], 0.0)
         self.assertEqual(found["largest"], "term_divider_mv")
 
+    def test_shares(self):
+        # the sum moves 9, 0, -9 mV, of which the divider carries 6 / 9
+        found = summary("divider_1", "divider_2", "divider_3")
+        self.assertAlmostEqual(found["terms"]["term_divider_mv"][2], 100 * 6 / 9)
+        self.assertAlmostEqual(found["terms"]["term_ib_mv"][2], 100 * 1 / 9)
+        self.assertAlmostEqual(found["terms"]["term_follower_mv"][2], 100 * 2 / 9)
+        self.assertAlmostEqual(sum(share for _, _, share in found["terms"].values()), 100.0)
+
     def test_follower_largest(self):
         # the same with the divider's and the follower's terms swapped
         found = summary("follower_1", "follower_2", "follower_3")

@@ -301,6 +301,13 @@ class PowerUp(unittest.TestCase):
     def test_ref_at_1_91(self):
         self.check_outside("ref_1_91", "xdut.ref", 1.91)
 
+    # the inner nodes where false roots of the res_xhigh_po body showed
+    def test_sink_s_at_minus_0_09(self):
+        self.check_inside("sink_s_minus_0_09", "xdut.sink_s", -0.09)
+
+    def test_source_s_at_1_91(self):
+        self.check_outside("source_s_1_91", "xdut.source_s", 1.91)
+
     def test_no_b(self):
         error, _ = self.seed("no_b")
         self.assertIsInstance(error, BenchError, error)

@@ -14,4 +14,13 @@ bx x VSS v = v(ref) + 0.05 * (0.75 * v(int, IN) + 0.25 * abs(v(int, IN)))
 rx x VSS 1meg
 vb b VSS dc 0.4
 rb b VSS 1meg
+* inner nodes that the power-up's rail check reads
+vinner_f f VSS dc 0.64
+rinner_f f VSS 1meg
+vinner_p p VSS dc 1.45
+rinner_p p VSS 1meg
+vinner_sink sink_s VSS dc 0.3
+rinner_sink sink_s VSS 1meg
+vinner_source source_s VSS dc 1.5
+rinner_source source_s VSS 1meg
 .ends csa
