@@ -3,9 +3,10 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS = primitives csa_pad
-# a run of the whole CSA holds 2.2 to 2.9 GB, so seven of them fit the
-# machine's 23 GB with room to spare
-JOBS ?= 7
+# a run of a CSA bench holds about 2.2 GB, so eight of them, one a core,
+# fit the machine's 23 GB; the loop study's .ac holds 3.2 GB and runs in
+# the unit tests alone
+JOBS ?= 8
 # test modules run side by side, some of them with simulations of their own;
 # the modules that run two or three simulations of the whole CSA at once
 # go two at a time beside the others, to stay inside the machine's memory

@@ -22,8 +22,8 @@ btemp temp_c 0 v = temper
 * power-up that ends with a node of the list below outside the rails, or
 * with current flowing back into the supply, has found such a root and is
 * run again with finer steps, 5, 2 and then 1 us; no attempt inside the
-* rails voids the run
-.option method=gear
+* rails voids the run. The KLU solver gives the same figures in less time
+.option method=gear klu
 
 .control
 * the quiescent point is the end of a slow power-up, the supply ramped

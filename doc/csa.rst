@@ -97,7 +97,7 @@ The 40 samples at tt of the same run give the figures below. Sample 40 drove cur
    "X (V)", "0.342", "0.0042", "0.332", "0.350"
    "REF (V)", "0.342", "0.0026", "0.336", "0.346"
 
-The baseline's sigma of 12.9 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. The divider chains' share of it and the other terms are the subject of the mismatch step.
+The baseline's sigma of 12.9 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. Its terms are split under Charge response (Mismatch).
 
 Branch currents
 ---------------
@@ -307,7 +307,28 @@ The conveyor's loop first read 36.3 degrees at 4.63 MHz at ss_cold and 36.4 degr
 Mismatch
 ~~~~~~~~
 
-MISMATCH
+decay_mc holds the decay bench's tau_us to 10 to 40 us in each of 40 mismatch samples at tt, and baseline_mc, a stretch row, holds the sigma of the supply bench's baseline_v over the same samples to 6.66 mV.
+
+DECAY_MC
+
+The baseline's spread is split into its terms by the study study/csa_baseline.sp (``signoff sim study/csa.toml baseline --schematic --corner tt --samples 40 --at cdet=10p --at cload=1p``, then ``python3 study/baseline_terms.py`` on its logs). In each sample it reads, at the quiescent point, the current ratios of the two divider chains and of the copy of Ib, the pair's offset (X against REF), the REF tap against 14 of its 24 segments and the follower's Vgs against the replica's, and carries each to OUT. The terms add up to each sample's baseline within 0.55 mV, 4.7 % of the baseline's sigma; the rest is Rs's own mismatch, which the study leaves in a fixed Rs. The figures are from the schematic with the conveyor's compensation.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Term", "Instances", "Mean (mV)", "Sigma (mV)", "Share of the variance (%)"
+   "divider chain", "xdivider_n, xdivider_p", "-15.0", "3.54", "10.3"
+   "compensation chain", "xcompensation_p, xcompensation_n", "16.7", "4.32", "18.3"
+   "copy of Ib", "IB against IBCOPY in csa_bias (FEED, xsources, xsinks)", "0.9", "5.68", "36.0"
+   "pair's offset", "xconveyor", "-0.4", "2.74", "2.8"
+   "REF tap", "xref_divider", "-0.05", "1.67", "-2.1"
+   "follower against replica", "xfollower, xreplica", "1.1", "4.25", "34.8"
+   "root-sum-square of the terms", "", "", "9.58", ""
+   "baseline_v, same run", "", "1053.3", "11.87", ""
+
+The two chains' means, -15.0 and +16.7 mV, are their channel-length shifts of about 8 % (row P1 of the design review), which cancel to 1.7 mV. The sigma of the sum, 11.8 mV, is larger than the terms' root-sum-square because the follower term moves with the current in Rs (correlation 0.93): the follower carries that current, and its source rides on B against a grounded body, so its Vgs grows by about 1/gm + (gmbs/gm) Rs, 21 kOhm at tt by hand and 23 kOhm from the samples' slope. Each current-ratio error therefore reaches OUT about 1.5 times Ib Rs, where the plan's budget took Ib Rs, and the plan's budget left out the copy of Ib, which is the largest term. The follower's own mismatch gives 1.6 mV.
+
+By estimate from the samples, with each mirror's sigma falling as the square root of its gate area, the row's 6.66 mV needs about 3.7 times the gate area of every current-ratio mirror (the four divider mirrors and the IB, FEED and IBCOPY legs of csa_bias), or 1.6 times with Ib Rs at the ib_rs floor of 150 mV and the follower's body on its own source in an isolated p-well. Removing the error of the copy of Ib alone leaves 7.8 mV. The row stays on signoff/pending with its figure.
 
 Faults
 ~~~~~~
@@ -326,7 +347,7 @@ mirror_n_20to1 is both MO's divider and the last stage of the compensation leg, 
 Rows
 ----
 
-The rows of csa stand in signoff/csa_pad.toml: the locked idd, enc, noise_slope and baseline_mc, and the project's idd_tc, baseline and start-up rows, which name their cell with ``cell = "csa"``. Until csa is laid out, ``signoff run signoff/csa_pad.toml`` judges each of them on the schematic as the item ROW/schematic, with the library cells as extracted, and the layout item ROW stands on signoff/pending.
+The rows of csa stand in signoff/csa_pad.toml: the locked idd, enc, noise_slope, baseline_mc, gain, rise, inl_pos, inl_neg, decay and decay_mc, and the project's idd_tc, baseline, start-up, decay_tc and overshoot rows, which name their cell with ``cell = "csa"``. Until csa is laid out, ``signoff run signoff/csa_pad.toml`` judges each of them on the schematic as the item ROW/schematic, with the library cells as extracted, and the layout item ROW stands on signoff/pending.
 
 .. csv-table::
    :header-rows: 1
@@ -341,6 +362,14 @@ The rows of csa stand in signoff/csa_pad.toml: the locked idd, enc, noise_slope 
    "baseline_mc", "baseline_v", "sigma at most 6.66 mV over 40 samples (locked, stretch)", "spec:baseline_mc/schematic"
    "enc", "enc_e", "at most 900 e- at the five corners (locked)", "spec:enc/schematic"
    "noise_slope", "slope_e_pf", "at most 20 e-/pF at the five corners (locked, stretch)", "spec:noise_slope/schematic"
+   "gain", "gain_mv_fc", "0.9 to 1.1 mV/fC at the five corners (locked)", "spec:gain/schematic"
+   "rise", "rise_ns", "at most 100 ns at the five corners (locked)", "spec:rise/schematic"
+   "overshoot", "overshoot_pct", "at most 10 % at the five corners", "spec:overshoot/schematic"
+   "inl_pos", "inl_pos_pct", "at most 1 % at the five corners (locked)", "spec:inl_pos/schematic"
+   "inl_neg", "inl_neg_pct", "at most 1 % at the five corners (locked)", "spec:inl_neg/schematic"
+   "decay", "tau_us", "10 to 40 us at the five corners (locked)", "spec:decay/schematic"
+   "decay_tc", "tau_tc_us", "10 to 40 us at the five corners", "spec:decay_tc/schematic"
+   "decay_mc", "tau_us", "10 to 40 us in each of 40 samples (locked)", "spec:decay_mc/schematic"
 
 Area
 ----

@@ -15,7 +15,7 @@ xdut in out vdd 0 csa
 .csparam vdd_set = 'vdd'
 
 * gear integration and finer steps on a false root, as in the supply bench
-.option method=gear
+.option method=gear klu
 
 .control
 * the quiescent point of the supply bench, the end of a supply ramped over

@@ -15,7 +15,7 @@ xdut in out vdd 0 csa
 .csparam vdd_set = 'vdd'
 
 * gear integration, as in the supply bench
-.option method=gear
+.option method=gear klu
 
 .control
 * the supply ramped from zero over 10 us and 0.2 ms and held to 1.5 ms,
