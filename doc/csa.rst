@@ -83,21 +83,21 @@ The figures below are from the supply bench in ``signoff run signoff/csa_pad.tom
 
 sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40 samples at tt of the same run give the figures below. Sample 40 drove current back into the supply at the end of its fast power-up in that run, before the bench retried such an end, and a run of its deck with the retry took the 2 us attempt and gave 0.0054 % and 0.018 mV, which the table holds. Samples 23 and 30 each took one power-up at 2 us. The CI run of this landing gave the same 40 samples, with samples 23, 30 and 40 each taking one power-up at 2 us.
+The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.toml`` in a run of .ci/run on a clean clone, after 4 pF went onto MO's gate (Stability). The two new MiM arrays draw mismatch of their own, so sample k is not the same draw as in the runs before them. Every sample took its quiescent power-up at 5 us, and two took their fast power-up at 2 us. Before the retry on a supply current that flows back into the supply, sample 40 of an earlier drawing had ended its fast power-up that way.
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "Mean", "Sigma", "Least", "Greatest"
-   "idd_ua", "126.4", "3.66", "118.6", "132.5"
-   "idd_tc_ua", "127.0", "3.68", "119.2", "133.1"
-   "baseline_v", "1.053", "0.0129", "1.014", "1.080"
-   "idd_ramp_pct", "0.0054", "0.0001", "0.0052", "0.0056"
+   "idd_ua", "126.4", "4.56", "115.5", "136.6"
+   "idd_tc_ua", "127.1", "4.58", "116.1", "137.3"
+   "baseline_v", "1.053", "0.0119", "1.016", "1.075"
+   "idd_ramp_pct", "0.0054", "0.0001", "0.0052", "0.0058"
    "baseline_ramp_mv", "0.019", "0.001", "0.017", "0.020"
-   "X (V)", "0.342", "0.0042", "0.332", "0.350"
-   "REF (V)", "0.342", "0.0026", "0.336", "0.346"
+   "X (V)", "0.342", "0.0034", "0.334", "0.349"
+   "REF (V)", "0.342", "0.0021", "0.337", "0.346"
 
-The baseline's sigma of 12.9 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. Its terms are split under Charge response (Mismatch).
+The baseline's sigma of 11.9 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. Its terms are split under Charge response (Mismatch).
 
 Branch currents
 ---------------
@@ -159,19 +159,19 @@ Noise
 
 ENC is measured by the noise bench, bench/noise.py, a command that signoff runs once for each corner with Cdet 10 pF and Cload 1 pF. It copies the netlist that it is given and wraps every res_xhigh_po unit in it, because the kit writes the body as a resistance that depends on its own voltage and ngspice turns that into a noiseless behavioural source. Only the two heads, about 190 ohm together, would keep their noise. The wrapper adds a resistor of the body's value, from the kit's rbody0 with its current-crowding term below 0.69 um, from a private node to ground, and a transconductance driven by that node across the unit. Its gain is one over the unit's whole resistance, heads included, so the current is the Norton form of the body's noise behind its heads and a short unit reads 4kTR as well as a long one. The private node carries no current, so the wrapper moves no node at DC. It accepts the unit in the forms that the schematic views and Magic's extraction write (``sky130_fd_pr__res_xhigh_po_0p69 l=5``, or the kit's base name with ``w=`` and ``l=``) and stops on any other line that names the resistor.
 
-The bench then takes its quiescent point from bench/quiescent.py, which the pulse, linearity and decay benches share (Charge response). It powers the CSA up over 0.5 ms, held to 1.5 ms by gear with steps of at most 20 us and the KLU solver, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. A power-up that leaves IN, OUT, X, REF or B more than 0.1 V outside the rails is run again with steps of 5 us and then 2 us, and the run is voided when no attempt ends inside them or when IN, OUT or X of the .op lies more than 2 mV from the power-up. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
+The bench then takes its quiescent point from bench/quiescent.py, which the pulse, linearity and decay benches share (Charge response). It powers the CSA up over 0.5 ms, held to 1.5 ms by gear with steps of at most 20 us and the KLU solver, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. A power-up that leaves IN, OUT, X, REF, B, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails, the supply bench's list, is run again with steps of 5 us and then 2 us, and the run is voided when no attempt ends inside them or when IN, OUT or X of the .op lies more than 2 mV from the power-up. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
 
-The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic. Every corner meets the enc row (at most 900 e-), and the hot corners stay under the 700 e- of the plan. The slope misses its stretch row (at most 20 e-/pF) at the two hot corners.
+The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic, in a run of .ci/run on a clean clone after 4 pF went onto MO's gate (Stability), which moved ENC by at most 0.6 e-. Every corner meets the enc row (at most 900 e-), and the hot corners stay under the 700 e- of the plan. The slope misses its stretch row (at most 20 e-/pF) at the two hot corners.
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "enc_e", "slope_e_pf"
-   "tt", "554.4", "19.12"
-   "ss_cold", "486.5", "12.60"
-   "ss_hot", "663.9", "29.67"
-   "ff_cold", "489.4", "12.46"
-   "ff_hot", "665.0", "29.47"
+   "tt", "554.5", "19.12"
+   "ss_cold", "486.6", "12.60"
+   "ss_hot", "664.4", "29.72"
+   "ff_cold", "489.5", "12.46"
+   "ff_hot", "665.5", "29.52"
 
 .. figure:: csa_enc_cdet.svg
 
@@ -249,9 +249,19 @@ Pulse
 
 The pulse bench injects 1 fC and runs 2 us with steps of at most 10 ns. gain_mv_fc is the peak of the output step, of either sign, over the charge, and rise_ns the time from 10 % to 90 % of that peak. The step decays with the feedback resistor from the moment it forms, so overshoot_pct compares the output with an exponential through the step at 1 us and 2 us, extended back over the rise, and reports the largest excursion beyond it over the peak (zero when the output never exceeds it). The run is voided if the output has not peaked by 1 us.
 
-TABLE_PULSE
+The figures below are from ``signoff run signoff/csa_pad.toml`` in a run of .ci/run on a clean clone, on the schematic.
 
-Both loops are well damped at every corner (Stability). The rise is 35.6 to 59.6 ns against 100 ns, with the plan's estimate of about 52 ns at tt and 77 ns at 125 C, because the output sees less load than the estimate took. The gain is 0.2 to 0.5 % above 1/Cf of the 0.9984 pF array as simulated, so Ct/(A0 Cf) is well under the 3 % of finding 1.
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "gain_mv_fc", "rise_ns", "overshoot_pct"
+   "tt", "1.0026", "46.3", "0.095"
+   "ss_cold", "1.0036", "35.4", "0.080"
+   "ss_hot", "1.0010", "59.0", "0.130"
+   "ff_cold", "1.0033", "35.8", "0.077"
+   "ff_hot", "1.0007", "59.2", "0.127"
+
+Both loops are well damped at every corner (Stability). The rise is 35.4 to 59.2 ns against the row's 100 ns, and it follows temperature more than process. The plan's estimate was about 52 ns at tt and 77 ns at 125 C. The gain lies within 0.5 % under 1/Cf of mim_1p's schematic, 0.99458 pF from the MiM bench (doc/primitives.rst), so Ct/(A0 Cf) and the decay during the rise together stay under the 3 % of finding 1 of the design review. The output's peak comes well after its 90 % point, at 331 ns at tt, 261 to 271 ns at the cold corners and 441 to 451 ns at the hot ones (the pulse runs of ``python3 study/charge_plots.py``), because the step keeps creeping up after the fast rise until the decay takes over. Before the conveyor's compensation the peak came at 261 ns at tt.
 
 .. figure:: csa_pulse.svg
 
@@ -262,9 +272,19 @@ Linearity
 
 The linearity bench injects ten charges of 10 to 100 fC of each polarity, each in a transient of its own of 1 us with steps of at most 20 ns. The step of each run is the peak of OUT from its start, in the direction that the polarity sets, and a run whose output moves the other way or peaks after 0.8 us is voided. inl_pos_pct and inl_neg_pct are the largest deviation of the ten steps of a polarity from the best line through zero, over that line's value at 100 fC. x_excursion_mv is the largest move of X against REF from its start, in any of the twenty runs.
 
-TABLE_LINEARITY
+The figures below are from the same run.
 
-Both INL figures stay far under the rows' 1 %, so MO carries the whole range at every corner, as finding 3 of the design review asked. X is not held within a few mV during the step, because the conveyor's loop is slower than the output. While the output forms, the follower carries it to B and X follows B for about 80 ns before the loop takes it back, and X then rings down to within 0.3 mV of REF by 1 us. The excursion grows in proportion to the charge, so the conveyor does not slew, and during the lag Rs carries less current, not more, so MO cannot cut off. ngspice's steps of 20 ns place each peak within about 0.004 % of full scale, by estimate.
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "inl_pos_pct", "inl_neg_pct", "x_excursion_mv", "Gain of the positive line (mV/fC)", "Gain of the negative line (mV/fC)"
+   "tt", "0.027", "0.016", "58.3", "1.0016", "1.0034"
+   "ss_cold", "0.037", "0.015", "55.8", "1.0023", "1.0047"
+   "ss_hot", "0.014", "0.011", "63.2", "1.0007", "1.0007"
+   "ff_cold", "0.037", "0.016", "55.9", "1.0020", "1.0044"
+   "ff_hot", "0.016", "0.017", "63.4", "1.0004", "1.0004"
+
+Both INL figures stay far under the rows' 1 %, so MO carries the whole range at every corner, as finding 3 of the design review asked. X is not held within a few mV during the step, because the conveyor's loop is slower than the output. While the output forms, the follower carries it to B and X follows B for about 100 ns before the loop takes it back. At tt X then returns with one undershoot of 2.9 mV after -100 fC and none after +100 fC, and lies within 0.5 mV of its start by 0.45 us. The excursion grows in proportion to the charge, so the conveyor does not slew, and during the lag Rs carries less current, not more, so MO cannot cut off. ngspice's steps of 20 ns place each peak within about 0.004 % of full scale, by estimate.
 
 .. figure:: csa_linearity.svg
 
@@ -273,11 +293,21 @@ Both INL figures stay far under the rows' 1 %, so MO carries the whole range at 
 Decay
 ~~~~~
 
-The decay bench injects 1 fC and runs 100 us with steps of at most 250 ns. tau_us is the slope of a least-squares line through the logarithm of the step between the times when it has fallen to 80 % and to 20 % of its peak, on an even grid of 100 ns, and tau_tc_us is tau_us times k(T), because ngspice keeps every res_xhigh_po body at its 25 C value (Quiescent point). In one-off runs of the deck at tt (not committed), the 80 % and 20 % points came at 5.3468 us and 40.370 us with steps of at most 100 ns and at 5.3469 us and 40.373 us with 250 ns, 0.01 % apart in tau, so the coarser limit holds the figure at less than half the cost.
+The decay bench injects 1 fC and runs 100 us with steps of at most 250 ns. tau_us is minus the inverse slope of a least-squares line through the logarithm of the step between the times when it has fallen to 80 % and to 20 % of its peak, on an even grid of 100 ns, and tau_tc_us is tau_us times k(T), because ngspice keeps every res_xhigh_po body at its 25 C value (Quiescent point). In one-off runs at tt of an earlier version of the deck that integrated by gear (not committed), the 80 % and 20 % points came at 5.3468 us and 40.370 us with steps of at most 100 ns and at 5.3469 us and 40.373 us with 250 ns, 0.01 % apart in tau, so the coarser limit holds the figure at less than half the cost.
 
-TABLE_DECAY
+The figures below are from the same run.
 
-The simulated tau varies by 8 % over the corners, with af and the divider's channel-length shift, while the scaled one follows k(T) from 20.6 us at 125 C to 29.0 us at -40 C, inside the plan's 20 to 29 us and the row's 10 to 40 us. tests/test_csa_copies.py compares tau_tc_us at ss_hot with a second simulation on copies of every res_xhigh_po cell with each segment's length scaled by k(125 C) = 0.78 (TAU_COPY).
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "tau_us", "k(T)", "tau_tc_us"
+   "tt", "25.21", "0.9951", "25.09"
+   "ss_cold", "24.75", "1.1720", "29.01"
+   "ss_hot", "26.57", "0.7800", "20.73"
+   "ff_cold", "24.54", "1.1720", "28.76"
+   "ff_hot", "26.38", "0.7800", "20.58"
+
+The simulated tau moves by 8 % over the corners, shorter when cold, while the scaled one follows k(T) from 20.6 us at 125 C to 29.0 us at -40 C, inside the plan's 20 to 29 us and the rows' 10 to 40 us. It is 7 % under the plan's 27 us at tt, which took the chain's 1/400 without the channel-length shift of row P1 of the design review. tests/test_csa_copies.py compares tau_tc_us at ss_hot with a second simulation on copies of every res_xhigh_po cell with each segment's length scaled by k(125 C) = 0.78. In the run of .ci/run the copy gave 21.04 us against the bench's 20.73 us, 1.5 % apart, inside the test's 2 %, and a copy with the sign of the first coefficient turned gave 33.45 us, 61 % off, which the test requires to miss.
 
 .. figure:: csa_decay_temperature.svg
 
@@ -309,7 +339,7 @@ Mismatch
 
 decay_mc holds the decay bench's tau_us to 10 to 40 us in each of 40 mismatch samples at tt, and baseline_mc, a stretch row, holds the sigma of the supply bench's baseline_v over the same samples to 6.66 mV.
 
-DECAY_MC
+In the run of .ci/run on a clean clone, decay_mc held in all 40 samples: tau_us from 24.15 to 26.17 us, 25.32 us on average with 0.51 us of sigma, and tau_tc_us 0.995 times that at 27 C. Samples 2, 16 and 17 ended their power-up with steps of 20 us outside the rails (sample 2 with F at 2.25 V and the sink's degenerated source at 7346 V, sample 16 with B at 136 V, sample 17 with the output source's at -6.4e7 V) and took the attempt at 5 us. The supply bench's baseline_v in the same 40 samples has 11.9 mV of sigma (Quiescent point), against the 6.66 mV of baseline_mc.
 
 The baseline's spread is split into its terms by the study study/csa_baseline.sp (``signoff sim study/csa.toml baseline --schematic --corner tt --samples 40 --at cdet=10p --at cload=1p``, then ``python3 study/baseline_terms.py`` on its logs). In each sample it reads, at the quiescent point, the current ratios of the two divider chains and of the copy of Ib, the pair's offset (X against REF), the REF tap against 14 of its 24 segments and the follower's Vgs against the replica's, and carries each to OUT. The terms add up to each sample's baseline within 0.55 mV, 4.7 % of the baseline's sigma; the rest is Rs's own mismatch, which the study leaves in a fixed Rs. The figures are from the schematic with the conveyor's compensation.
 
@@ -333,14 +363,14 @@ By estimate from the samples, with each mirror's sigma falling as the square roo
 Faults
 ~~~~~~
 
-Two planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy.
+Two planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy. Both were caught in the run of .ci/run on a clean clone, with the figures below.
 
 .. csv-table::
    :header-rows: 1
 
    "Fault", "Patch", "Must fail", "Figures on the copy"
-   "feedback_doubled", "Cf built of mim_2p, eight MiM units, in blocks/csa/csa.spice", "spec:gain/schematic", "FD_FIGURES"
-   "divider_missized", "mirror_n_20to1 built 5:1 in lib/instances.tcl, rebuilt by ``make``", "spec:decay/schematic", "DM_FIGURES"
+   "feedback_doubled", "Cf built of mim_2p, eight MiM units, in blocks/csa/csa.spice", "spec:gain/schematic", "gain_mv_fc 0.5015 to 0.5023 over the five corners, against at least 0.9"
+   "divider_missized", "mirror_n_20to1 built 5:1 in lib/instances.tcl, rebuilt by ``make``", "spec:decay/schematic", "tau_us 6.24 to 6.66 us over the five corners, against at least 10 us"
 
 mirror_n_20to1 is both MO's divider and the last stage of the compensation leg, so divider_missized leaves the quiescent currents at IN matched and only the signal current four times too large. Once csa is laid out, the same entries judge the layout items gain and decay.
 
@@ -397,4 +427,17 @@ Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when s
 Bench time
 ----------
 
-In ``signoff run signoff/csa_pad.toml --only spec`` on six jobs, with two more runs of the noise bench beside it on the machine's eight cores, a run of the supply bench took 144 s on average and 262 s at most, in tt sample 30, which ran its slow power-up twice. The spec group took 22.4 minutes, 45 runs of the supply bench, 45 of the bias bench (7 s each) and five of the noise bench. The plan's 10 s a run is out of reach with two power-ups of 1.5 ms on the whole CSA. The quiescent point cannot come from an .op (row C9), the gate filters need the 1.5 ms hold (Quiescent point), and the steps of 5 us are the coarsest that were tried. Once csa is laid out the same 45 runs repeat on the extracted netlist, which will not fit CI's 60 minutes beside the schematic's without more jobs or fewer power-ups.
+The times below are those of each run in ``signoff run signoff/csa_pad.toml`` during a run of .ci/run on a clean clone, eight runs side by side on the machine's eight cores, from the start of each run's deck to the end of its log. The budgets are the plan's for a run on the extracted CSA, after the step that makes runs cheaper.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Bench", "Runs", "Mean (s)", "Greatest (s)", "Budget (s)"
+   "supply", "45", "109", "215", "60"
+   "decay", "45", "100", "151", "45"
+   "bias", "45", "4", "7", "10"
+   "noise", "5", "195", "217", "120"
+   "pulse", "5", "85", "105", "30"
+   "linearity", "5", "434", "462", "90"
+
+The spec group took 1735 s. Every bench on the whole CSA misses its budget on the schematic (row C25 of the design review). A run of the charge benches reads the netlist twice, once for the power-up and once for its deck, powers the CSA up over 1.5 ms, and solves a seeded DC point for each transient, and every Newton iteration on the 4,067 devices costs about 60 ms. The linearity bench runs twenty transients of 1 us. The supply bench's two power-ups at 5 us now solve with KLU. Once csa is laid out the same runs repeat on the extracted netlist, which CI's 60 minutes can hold only with the cheaper runs of the next step.
