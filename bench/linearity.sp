@@ -10,8 +10,6 @@ xdut in out vdd 0 csa
 * section sets its height
 iq 0 in dc 0 pulse(0 1u 10n 1n 1n 9n 1)
 
-.option klu
-
 .control
 set num_threads=1
 setplot new
@@ -29,8 +27,7 @@ let pulse[5] = 9n
 let pulse[6] = 1
 let run = 0
 
-* one transient for each charge, each from the quiescent point that the
-* bench checks; a run that starts elsewhere is voided
+* one transient for each charge, each from the checked quiescent point
 foreach polarity 1 -1
   foreach charge 10 20 30 40 50 60 70 80 90 100
     setplot $results

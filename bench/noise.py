@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from quiescent import BenchError, check_op, ngspice, run_settings, seed, setting, spice_number
+from quiescent import BenchError, compare, ngspice, operating_point, quiet_file, quiet_point, run_settings, setting, spice_number
 
 ELECTRON = 1.602176634e-19
 PEAKING = 500e-9
@@ -91,7 +91,7 @@ NOISE = """\
 * ENC of the CSA behind an ideal CR-RC shaper of 500 ns peaking
 .include "{header}"
 .include "{cells}"
-.include "{nodeset}"
+.include "{quiet}"
 vsupply vdd 0 dc {{vdd}}
 cdet in 0 {cdet}
 cload out 0 {cload}
@@ -108,10 +108,8 @@ cint shaped 0 {peaking}
 .control
 set num_threads=1
 op
-let in_op = v(in)
-let out_op = v(out)
-let x_op = v(xdut.x)
-print in_op out_op x_op
+set filetype=binary
+write noise_op.raw
 {after_op}
 {runs}
 .endc
@@ -224,6 +222,7 @@ hleaf leaf_noise 0 vleaf_drain 1
 """
 
 LEAF_OP = """\
+let in_op = v(in)
 let f_op = v(xdut.f)
 alter vleaf_gate dc = $&in_op
 alter vleaf_drain dc = $&f_op
@@ -240,6 +239,19 @@ let leaf_sid_low = onoise_spectrum[0] * onoise_spectrum[0]
 let leaf_sid_high = onoise_spectrum[1] * onoise_spectrum[1]
 print leaf_sid_low leaf_sid_high
 """
+
+
+def check_noise_point(path, point):
+    """The .op solved before .noise, from the same seeds and options, against the checked point."""
+    if not Path(path).is_file():
+        raise BenchError("the noise deck wrote no operating point")
+    solved = operating_point(path)
+    missing = sorted(name for name in point if name not in solved)
+    if missing:
+        raise BenchError(f"the noise deck's operating point holds no {missing[0]}")
+    reasons = compare({name: solved[name] for name in point}, point, spice_number(setting("SIGNOFF_VDD")))
+    if reasons:
+        raise BenchError(f"the noise deck's operating point is not the checked one: {reasons[0]}")
 
 
 def input_leaves(cells):
@@ -262,19 +274,22 @@ def main(arguments):
     cells.write_text(wrapped)
     print(f"wrapped res_xhigh_po units: {count}")
 
-    state = seed(folder, header, cells, cdet, cload)
+    _, point = quiet_point(folder, header, cells, cdet, cload)
+    # ngspice-45 runs no .noise under KLU, so this deck alone solves with
+    # its sparse solver, and its .op is still held to the checked point
+    quiet = quiet_file(folder, point, with_start=True, klu=False)
 
     runs = [("a", cdet)] if study else [("a", cdet), ("b", cdet + SLOPE_STEP)]
     text = ""
     for tag, capacitance in runs:
         text += RUN.format(cdet=f"{capacitance:.6g}", tag=tag, window=f"{WINDOW:.6g}", summary=" 1" if study else "",
                            shares=f"print all > shares_{tag}.txt" if study else "")
-    deck = NOISE.format(header=header, cells=cells, nodeset=folder / "nodeset.spice",
+    deck = NOISE.format(header=header, cells=cells, quiet=quiet,
                         cdet=f"{cdet:.6g}", cload=f"{cload:.6g}", pulse=f"{CHARGE / 10e-9:.6g}",
                         peaking=f"{PEAKING:.6g}", extra=LEAF if study else "",
                         after_op=LEAF_OP if study else "", runs=text)
     values = ngspice(deck, folder, "noise")
-    check_op(values, state)
+    check_noise_point(folder / "noise_op.raw", point)
 
     encs = {tag: enc(values, tag) for tag, _ in runs}
     print(f"enc_e = {encs['a']:.2f}")

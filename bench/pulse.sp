@@ -10,12 +10,10 @@ xdut in out vdd 0 csa
 iq 0 in dc 0 pulse(0 {charge / 10n} 10n 1n 1n 9n 1)
 .csparam charge_fc = 'charge * 1e15'
 
-.option klu
-
 .control
 set num_threads=1
 
-* the transient's own DC point is the quiescent point that the bench checks
+* from the checked quiescent point
 tran 2n 2u 0 10n
 let in_op = v(in)[0]
 let out_op = v(out)[0]
@@ -29,7 +27,7 @@ if abs(vecmin(moved)) > abs(vecmax(moved))
   let swing = -moved
 end
 meas tran step max swing
-let peak_time = vecmax((swing ge step) * time)
+let peak_time = vecmax((swing ge vecmax(swing)) * time)
 if peak_time > 1u
   echo "the output had not reached its peak by 1 us"
   let voided = no_such_vector

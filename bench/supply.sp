@@ -1,6 +1,6 @@
 * supply current, output baseline and power-up of the CSA
 
-* the supply rises from zero; the control section sets the ramp
+* the supply ramped from zero in 10 us
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * the detector on IN and the load on OUT, 10 pF and 1 pF unless a row sets them
@@ -17,111 +17,37 @@ xdut in out vdd 0 csa
 * temper is the circuit temperature in degrees C, as set by .temp
 btemp temp_c 0 v = temper
 
-* Newton can leave a time step on a false root of the res_xhigh_po body
-* model, whose resistance turns negative above about 44 V across a unit. A
-* power-up that ends with a node of the list below outside the rails, or
-* with current flowing back into the supply, has found such a root and is
-* run again with finer steps, 5, 2 and then 1 us; no attempt inside the
-* rails voids the run. The KLU solver gives the same figures in less time
-.option method=gear klu
+* gear, as in the quiescent point's power-up
+.option method=gear
 
 .control
-* the quiescent point is the end of a slow power-up, the supply ramped
-* over 0.5 ms and held to 1.5 ms, because ngspice's .op lands on false
-* roots of the res_xhigh_po body model here (at tt with res_8k's node near
-* -6e7 V and the supply current within 0.4 % of the true one)
-let ramp = vector(4)
-let ramp[0] = 0
-let ramp[1] = 0
-let ramp[2] = 0.5m
-let ramp[3] = vdd_set
-alter @vsupply[pwl] = ramp
+set num_threads=1
+
+* power-up from every node at zero: the supply ramped in 10 us, then a
+* hold of 1.5 ms. IN settles only through the feedback legs and the sink's
+* gate filter needs about 0.1 ms, so the hold is long against both. Newton
+* can leave a time step on a false root of the res_xhigh_po body model,
+* whose resistance turns negative above about 44 V across a unit, so a
+* power-up that ends with a node of the list below outside the rails, or
+* with current flowing back into the supply, is run again with finer steps
 set settled = 0
-foreach step 5u 2u 1u
+foreach step 20u 5u 2u
   if $settled = 0
-    tran $step 1.5m 0 $step
+    tran $step 1.5m 0 $step uic
     let last = length(time) - 1
     set inside = 1
     foreach node out in xdut.x xdut.b xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
       if v($node)[last] < -0.1
-        echo "the slow power-up with steps of $step put $node below ground"
+        echo "the power-up with steps of $step put $node below ground"
         set inside = 0
       end
       if v($node)[last] > vdd_set + 0.1
-        echo "the slow power-up with steps of $step put $node above the supply"
+        echo "the power-up with steps of $step put $node above the supply"
         set inside = 0
       end
     end
     if i(vsupply)[last] > 0
-      echo "the slow power-up with steps of $step drove current into the supply"
-      set inside = 0
-    end
-    if $inside = 1
-      set settled = 1
-      set quiet_plot = $curplot
-      set quiet_step = $step
-    end
-  end
-end
-if $settled = 0
-  echo "no slow power-up ended inside the rails"
-  let voided = no_such_vector
-  set quiet_plot = $curplot
-  set quiet_step = 0
-end
-setplot $quiet_plot
-let last = length(time) - 1
-let quiet_step_us = 1e6 * $quiet_step
-print quiet_step_us
-
-* a point at the wrong supply is no operating point, and the run is voided
-if abs(v(vdd)[last] - vdd_set) > 1m
-  echo "the slow power-up did not end at the set supply"
-  let voided = no_such_vector
-end
-
-let temp_c = v(temp_c)[last]
-print temp_c
-
-* every current of the CSA is set by res_xhigh_po strings, whose body
-* coefficient in the combined models ngspice does not apply
-let dt = temp_c - 25
-let k_t = 1 - 2.47e-3 * dt + 2.7e-6 * dt * dt
-let idd_ua = -1e6 * i(vsupply)[last]
-let idd_tc_ua = idd_ua / k_t
-let baseline_v = v(out)[last]
-print idd_ua idd_tc_ua k_t baseline_v
-
-* nodes of the feedback network and the folding node
-let in_v = v(in)[last]
-let x_v = v(xdut.x)[last]
-let ref_v = v(xdut.ref)[last]
-let f_v = v(xdut.f)[last]
-print in_v x_v ref_v f_v
-
-* power-up: the supply ramped in 10 us, then a hold of 1.5 ms. IN settles
-* only through the feedback legs and the sink's gate filter needs about
-* 0.1 ms, so the hold is long against both
-let ramp[2] = 10u
-alter @vsupply[pwl] = ramp
-set settled = 0
-foreach step 5u 2u 1u
-  if $settled = 0
-    tran $step 1.5m 0 $step
-    let last = length(time) - 1
-    set inside = 1
-    foreach node out in xdut.x xdut.b xdut.ref xdut.f xdut.p xdut.sink_s xdut.source_s
-      if v($node)[last] < -0.1
-        echo "the fast power-up with steps of $step put $node below ground"
-        set inside = 0
-      end
-      if v($node)[last] > vdd_set + 0.1
-        echo "the fast power-up with steps of $step put $node above the supply"
-        set inside = 0
-      end
-    end
-    if i(vsupply)[last] > 0
-      echo "the fast power-up with steps of $step drove current into the supply"
+      echo "the power-up with steps of $step drove current into the supply"
       set inside = 0
     end
     if $inside = 1
@@ -132,18 +58,44 @@ foreach step 5u 2u 1u
   end
 end
 if $settled = 0
-  echo "no fast power-up ended inside the rails"
+  echo "no power-up ended inside the rails"
   let voided = no_such_vector
   set ramp_plot = $curplot
   set ramp_step = 0
 end
 setplot $ramp_plot
 let last = length(time) - 1
+
+* a point at the wrong supply is no operating point, and the run is voided
+if abs(v(vdd)[last] - vdd_set) > 1m
+  echo "the power-up did not end at the set supply"
+  let voided = no_such_vector
+end
+
+* the quiescent figures are those of the checked operating point, which
+* the bench runner gives as .csparam. Every current of the CSA is set by
+* res_xhigh_po strings, whose body coefficient in the combined models
+* ngspice does not apply
+let temp_c = v(temp_c)[last]
+let dt = temp_c - 25
+let k_t = 1 - 2.47e-3 * dt + 2.7e-6 * dt * dt
+let idd_ua = 1e6 * quiet_idd
+let idd_tc_ua = idd_ua / k_t
+let baseline_v = quiet_out
+print temp_c idd_ua idd_tc_ua k_t baseline_v
+
+* nodes of the feedback network and the folding node
+let in_v = quiet_in
+let x_v = quiet_x
+let ref_v = quiet_ref
+let f_v = quiet_f
+print in_v x_v ref_v f_v
+
 let ramp_step_us = 1e6 * $ramp_step
 let idd_end_ua = -1e6 * i(vsupply)[last]
 let baseline_end_v = v(out)[last]
-let idd_ramp_pct = 100 * abs(idd_end_ua - {$quiet_plot}.idd_ua) / {$quiet_plot}.idd_ua
-let baseline_ramp_mv = 1000 * abs(baseline_end_v - {$quiet_plot}.baseline_v)
+let idd_ramp_pct = 100 * abs(idd_end_ua - idd_ua) / idd_ua
+let baseline_ramp_mv = 1000 * abs(baseline_end_v - baseline_v)
 print ramp_step_us idd_end_ua baseline_end_v idd_ramp_pct baseline_ramp_mv
 .endc
 .end

@@ -63,11 +63,15 @@ The sink's corner is the lowest because its ratio of 96 multiplies its diode's n
 Quiescent point
 ---------------
 
-The supply bench bench/supply.sp holds IN only through the bench's 10 pF detector capacitor and loads OUT with 1 pF. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The bench therefore takes the quiescent point at the end of a slow power-up, the supply ramped over 0.5 ms and held to 1.5 ms, and voids a run whose supply, ports or feedback nodes lie outside the rails there. The gate filters set the hold. The sink's filter, 101.6 us, lags the ramp, and in a one-off run of the bench's deck at tt held to 4 ms (not committed) the supply current at 1 ms was still 0.38 % and OUT 1.3 mV short of their settled values, while at 1.5 ms they were within 0.007 % and 0.03 mV. The start-up figures compare the quiescent point with the end of a 10 us ramp held to 1.5 ms. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+Every bench of the CSA starts from one quiescent point, taken by bench/quiescent.py with the bench's 10 pF detector capacitor on IN and 1 pF on OUT. ngspice's .op lands on false roots of the res_xhigh_po body model in this circuit: at tt the node between res_8k and the output source came out near -6e7 V with the supply current within 0.4 % of the true one, and at ff_cold X came out at -0.57 V with OUT at the rail. The point is therefore taken in two parts. A power-up ramps the supply over 0.5 ms and holds it to 1.5 ms, integrating by gear with steps of at most 20 us and the KLU solver, and every node at its end seeds an .op as a .nodeset. The .op runs with ngspice's gmin stepping, source stepping and transient operating point turned off, so that a seed that does not converge fails instead of walking to another root. An attempt passes only when every node of the .op, the devices' own inner nodes included, lies inside the rails (at most 0.1 V beyond them) and within 5 mV of its seed, and when the supply current flows into the CSA and lies within 0.1 % of the power-up's. Otherwise the power-up runs again with steps of 5 us and then 2 us, and the run is voided when no attempt passes. Each run prints the step of the attempt taken as quiet_step_us.
 
-Both power-ups integrate by gear. The kit's res_xhigh_po body is a resistance that falls with the voltage across the unit and turns negative above about 44 V on a unit of l 5 um, so the model has roots far outside the rails, and Newton can leave a time step on one. With trapezoidal steps of 5 us, five of the 40 samples at tt ended a power-up there (B at 200 V with X at -0.73 V, or the supply current at -2.2 A), or in samples 10 and 35 did not finish within signoff's 30 minutes. Gear with steps of 5 us ended samples 1, 3, 10 and 32 of them normally (sample 35's figures of that run were not kept) but left two others there (B at 118 V in sample 23, F at 2.25 V in sample 30), and gear with steps of 2 us ended sample 23 normally and left sample 6 with the node under the sink's degeneration at 9460 V (one-off runs of the sign-off's decks, not committed). No source of the circuit reaches such voltages, so these are roots of the model and not states that silicon can hold, but which sample lands on one changes with the steps.
+The gate filters set the hold. The sink's filter, 101.6 us, lags the ramp, and in a one-off run of the supply deck at tt held to 4 ms (not committed) the supply current at 1 ms was still 0.38 % and OUT 1.3 mV short of their settled values, while at 1.5 ms they were within 0.007 % and 0.03 mV.
 
-Each power-up therefore runs with steps of at most 5 us, and again with 2 us and then 1 us while its end leaves OUT, IN, X, B, REF, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails. The first attempt that ends inside is taken, and the bench prints its step as quiet_step_us and ramp_step_us. A run in which no attempt ends inside is voided. The check reads nodes only, so a latch inside the rails is not retried and shows in the start-up rows. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+The benches start from the checked point. A transient takes a .ic of every node of the netlist without uic, so its DC solution holds each node at the checked point and solves only the devices' own inner nodes, the body networks of the BSIM4 devices, which neither .ic nor .nodeset can reach. Under uic ngspice starts those nodes at zero, and in a one-off run of the pulse deck at tt (not committed) IN then jumped from 0.936 V to 1.56 V at the first step. The .ic values are written to full double precision, because on the decay bench's ideal integrator of gain 1e5 a value of IN rounded to twelve digits shifted the fitted time constant by 0.13 % (a one-off run of the stand-in of 40.1 Meg, not committed), and tests/test_quiescent.py holds every written value to the last bit. A run is voided when IN, OUT or X at the start of its deck lies more than 0.1 mV from the checked point. In the pulse deck at tt the figures with and without the .ic lines agreed to seven digits (one-off runs, not committed). The noise bench's .noise solves a DC point of its own from the same seeds, and the .op that its deck solves just before is held to the checked point as an attempt is. ngspice-45 runs no .noise under KLU, so that deck alone uses the sparse solver.
+
+The supply bench takes idd_ua, baseline_v and the node voltages of the table below from the checked point. For the start-up rows it powers the CSA up a second time from every node at zero (uic), the supply ramped in 10 us and held to 1.5 ms by gear, with steps of 20 us and then 5 us and 2 us while the end leaves OUT, IN, X, B, REF, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails or drives current back into the supply. The first attempt that ends inside is taken and printed as ramp_step_us, and a run in which none does is voided. The check reads nodes only, so a latch inside the rails is not retried and shows in the start-up rows. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
+
+Every power-up integrates by gear. The kit's res_xhigh_po body is a resistance that falls with the voltage across the unit and turns negative above about 44 V on a unit of l 5 um, so the model has roots far outside the rails, and Newton can leave a time step on one. With trapezoidal steps of 5 us, five of the 40 samples at tt ended a power-up there (B at 200 V with X at -0.73 V, or the supply current at -2.2 A), and gear with steps of 5 us and 2 us still left single samples there (one-off runs of earlier decks, not committed). No source of the circuit reaches such voltages, so these are roots of the model and not states that silicon can hold, but which sample lands on one changes with the steps.
 
 The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml --only spec``, the library cells as extracted, and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``).
 
@@ -159,7 +163,7 @@ Noise
 
 ENC is measured by the noise bench, bench/noise.py, a command that signoff runs once for each corner with Cdet 10 pF and Cload 1 pF. It copies the netlist that it is given and wraps every res_xhigh_po unit in it, because the kit writes the body as a resistance that depends on its own voltage and ngspice turns that into a noiseless behavioural source. Only the two heads, about 190 ohm together, would keep their noise. The wrapper adds a resistor of the body's value, from the kit's rbody0 with its current-crowding term below 0.69 um, from a private node to ground, and a transconductance driven by that node across the unit. Its gain is one over the unit's whole resistance, heads included, so the current is the Norton form of the body's noise behind its heads and a short unit reads 4kTR as well as a long one. The private node carries no current, so the wrapper moves no node at DC. It accepts the unit in the forms that the schematic views and Magic's extraction write (``sky130_fd_pr__res_xhigh_po_0p69 l=5``, or the kit's base name with ``w=`` and ``l=``) and stops on any other line that names the resistor.
 
-The bench then takes its quiescent point from bench/quiescent.py, which the pulse, linearity and decay benches share (Charge response). It powers the CSA up over 0.5 ms, held to 1.5 ms by gear with steps of at most 20 us and the KLU solver, and seeds the .op with every node voltage at the end of that run as a .nodeset, because the .op alone lands on the false roots listed under Quiescent point. A power-up that leaves IN, OUT, X, REF, B, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails, the supply bench's list, is run again with steps of 5 us and then 2 us, and the run is voided when no attempt ends inside them or when IN, OUT or X of the .op lies more than 2 mV from the power-up. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
+The bench then takes the checked quiescent point of bench/quiescent.py on the wrapped netlist (Quiescent point), and its deck starts from it. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
 
 The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic, in a run of .ci/run on a clean clone after 4 pF went onto MO's gate (Stability), which moved ENC by at most 0.6 e-. Every corner meets the enc row (at most 900 e-), and the hot corners stay under the 700 e- of the plan. The slope misses its stretch row (at most 20 e-/pF) at the two hot corners.
 
@@ -240,7 +244,7 @@ Before the gate filters, one run of the noise bench took 56 s at tt on one core 
 Charge response
 ---------------
 
-The pulse, linearity and decay benches (bench/pulse.sp, bench/linearity.sp and bench/decay.sp) are ngspice decks that bench/quiescent.py runs as signoff commands. It powers the CSA up as the noise bench does, writes every node at the end of the power-up as a .nodeset, inserts the kit, the cells and the nodesets after the deck's title line, and runs the deck. Each deck's transient solves its own DC point from those seeds, and the run is voided when IN, OUT or X at the start of a transient lies more than 2 mV from the power-up. The decks read node voltages only, so they run unchanged on the extracted netlist.
+The pulse, linearity and decay benches (bench/pulse.sp, bench/linearity.sp and bench/decay.sp) are ngspice decks that bench/quiescent.py runs as signoff commands. It takes the checked quiescent point (Quiescent point), inserts the kit, the cells, the seeds and the .ic of every node after the deck's title line, and runs the deck, whose every transient starts from that point. The decks read node voltages only, so they run unchanged on the extracted netlist.
 
 The charge is a current of 10 ns into IN, between the half-points of 1 ns edges, 0.1 uA for 1 fC, through the bench's 10 pF detector with 1 pF on OUT. A positive charge is a current into IN and moves OUT down. The decks integrate with trapezoidal steps and the KLU solver. In one-off runs of the pulse deck at tt (not committed), gear with steps of at most 10 ns read the rise as 44.5 ns against 46.6 ns with trapezoidal steps of 10 ns and of 2 ns, and gear read inl_pos_pct as 0.27 % where trapezoidal steps give 0.03 %, because gear damps the fast edge.
 
@@ -293,7 +297,8 @@ Both INL figures stay far under the rows' 1 %, so MO carries the whole range at 
 Decay
 ~~~~~
 
-The decay bench injects 1 fC and runs 100 us with steps of at most 250 ns. tau_us is minus the inverse slope of a least-squares line through the logarithm of the step between the times when it has fallen to 80 % and to 20 % of its peak, on an even grid of 100 ns, and tau_tc_us is tau_us times k(T), because ngspice keeps every res_xhigh_po body at its 25 C value (Quiescent point). In one-off runs at tt of an earlier version of the deck that integrated by gear (not committed), the 80 % and 20 % points came at 5.3468 us and 40.370 us with steps of at most 100 ns and at 5.3469 us and 40.373 us with 250 ns, 0.01 % apart in tau, so the coarser limit holds the figure at less than half the cost.
+The decay bench injects 1 fC and runs two transients from the checked point. The first runs 3 us with steps of at most 100 ns around the charge step and takes the step, the peak of OUT of either sign, and the run is voided when the output has not peaked by 2 us. The second runs the whole 100 us again with steps of at most 250 ns, which the fit needs only after the peak. tau_us is minus the inverse slope of a least-squares line through the logarithm of the step between the times when it has fallen to 80 % and to 20 % of the first run's peak, on an even grid of 250 ns, and tau_tc_us is tau_us times k(T), because ngspice keeps every res_xhigh_po body at its 25 C value (Quiescent point). When 250 ns leaves fewer than 100 time points between those two times, as it does for a tau under about 18 us (divider_missized, for one), the second transient runs again with a limit of a 120th of that window. The run prints the count as fit_points and the limit taken as decay_limit_ns, and is voided when no run leaves 100 points.
+
 
 The figures below are from the same run.
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-from quiescent import BenchError, check_op, ngspice, run_settings, seed  # noqa: E402
+from quiescent import BenchError, check_start, ngspice, quiet_file, quiet_point, run_settings  # noqa: E402
 
 # signoff sets no cdet or cload for a bench that no row uses, so these hold
 # unless the run gives its own with --at
@@ -55,12 +55,11 @@ DECK = """\
 * loop gains of the CSA, each loop opened in turn at a gate
 .include "{header}"
 .include "{cells}"
-.include "{nodeset}"
+.include "{quiet}"
 vsupply vdd 0 dc {{vdd}}
 cdet in 0 {cdet}
 cload out 0 {cload}
 xdut in out vdd 0 csa
-.option klu
 .control
 set num_threads=1
 {runs}
@@ -68,8 +67,8 @@ set num_threads=1
 .end
 """
 
-# .ac solves an operating point of its own, so the .op before it is held to
-# the power-up
+# .ac solves an operating point of its own, so the .op before it, from the
+# same seeds, is held to the checked point
 RUN = """\
 {alters}
 op
@@ -250,12 +249,13 @@ def main(arguments):
     cells.write_text(text)
 
     # the breaks are shorts at DC, so the power-up and the .op are the CSA's
-    state = seed(folder, header, cells, cdet, cload)
+    _, point = quiet_point(folder, header, cells, cdet, cload)
+    quiet = quiet_file(folder, point, with_start=True)
 
     points = POINTS_PER_DECADE * round(math.log10(STOP / START)) + 1
     runs = "".join(RUN.format(alters=alters(loop, BREAKS), points=POINTS_PER_DECADE, start=f"{START:g}",
                               stop=f"{STOP:g}", loop=loop, net=driving[loop]) for loop in BREAKS)
-    deck = DECK.format(header=header, cells=cells, nodeset=folder / "nodeset.spice", cdet=f"{cdet:.6g}",
+    deck = DECK.format(header=header, cells=cells, quiet=quiet, cdet=f"{cdet:.6g}",
                        cload=f"{cload:.6g}", runs=runs)
     values = ngspice(deck, folder, "loops")
     for loop in BREAKS:
@@ -264,7 +264,7 @@ def main(arguments):
             if f"{node}_{loop}" not in values:
                 raise BenchError(f"the .op of the {loop} loop printed no {node}_{loop}")
             printed[f"{node}_op"] = values[f"{node}_{loop}"]
-        check_op(printed, state)
+        check_start(printed, point)
 
     for loop in BREAKS:
         margin, crossing = phase_margin(*read_loop(folder / f"loop_{loop}.txt", points))

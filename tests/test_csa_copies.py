@@ -29,7 +29,8 @@ schematic = "build/lib/{{cell}}.spice"
 
 [[bench]]
 name = "supply"
-deck = "bench/supply.sp"
+command = "python3 bench/quiescent.py --from-zero bench/supply.sp"
+cell = "csa"
 
 [[bench]]
 name = "decay"
@@ -85,7 +86,7 @@ def configure(name, cells=None):
 # the supply bench is a deck and logs to run.log; the decay bench is a
 # command, whose run folder is named with its detector and load
 BENCHES = {
-    "supply": ([], CORNER, "run.log", ("idd_ua", "idd_tc_ua", "k_t")),
+    "supply": ([], CORNER, "command.log", ("idd_ua", "idd_tc_ua", "k_t")),
     "decay": (["--at", "cdet=10p", "--at", "cload=1p"], f"{CORNER}_cdet_10p_cload_1p", "command.log",
               ("tau_us", "tau_tc_us", "k_t")),
 }

@@ -32,8 +32,14 @@ class DecayCalibration(unittest.TestCase):
         self.assertEqual(figures["temp_c"][0], 27.0)
         self.assertAlmostEqual(figures["k_t"][0], K_27, delta=1e-7)
 
-        # 80 % to 20 % of an exponential is tau ln 4, on a grid of 100 ns
-        self.assertAlmostEqual(figures["points"][0], tau * math.log(4) / 0.1, delta=1.01)
+        # 80 % to 20 % of an exponential is tau ln 4, on a grid of 250 ns; the
+        # decay run is limited to 250 ns, or to a 120th of that window where
+        # 250 ns leaves fewer than 100 time points in it
+        self.assertAlmostEqual(figures["points"][0], tau * math.log(4) / 0.25, delta=1.01)
+        window_ns = 1e3 * tau * math.log(4)
+        limit = 250.0 if window_ns / 250 >= 100 else window_ns / 120
+        self.assertAlmostEqual(figures["decay_limit_ns"][0], limit, delta=0.01 * limit)
+        self.assertGreaterEqual(figures["fit_points"][0], 100)
 
         value, scaled = figures["tau_us"][0], figures["tau_tc_us"][0]
         for name in ("decay", "decay_mc"):

@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import noise as bench  # noqa: E402
-from noise import BenchError, read_summary, seed, shares, wrap  # noqa: E402
+from noise import BenchError, quiet_point, read_summary, shares, wrap  # noqa: E402
+from test_quiescent import run_bench  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 MODELS = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
 MODEL_FILES = [
@@ -35,34 +35,13 @@ MODEL_FILES = [
 ]
 
 
-def figures_of(text):
-    values = {}
-    for line in text.splitlines():
-        if " = " not in line:
-            continue
-        found = FIGURE.match(line.strip())
-        if found is None:
-            raise AssertionError(f"unread figure line: {line}")
-        values[found.group(1)] = float(found.group(2))
-    return values
-
-
 def simulate(case):
     """One run of the noise bench at tt, 10 pF and 1 pF: exit code, output and printed figures."""
-    command = [
-        "signoff", "sim", "tests/noise_calibration.toml", "noise", "--schematic", "--corner", "tt", "-j", "1",
-        "--at", "cdet=10p", "--at", "cload=1p", "-D", f"case={case}",
-    ]
-    with tempfile.TemporaryDirectory() as folder:
-        result = subprocess.run(
-            command + ["--out", folder],
-            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
-        )
-        logs = list(Path(folder, "spec", "noise").glob("tt*/command.log"))
-        if len(logs) > 1:
-            raise AssertionError(f"{len(logs)} runs of the bench at tt")
-        text = logs[0].read_text() if logs else ""
-    return result.returncode, result.stdout + result.stderr, figures_of(text)
+    code, output, _, figures = run_bench("tests/noise_calibration.toml", "noise", case)
+    for name, values in figures.items():
+        if len(values) != 1:
+            raise AssertionError(f"{name} printed {len(values)} times")
+    return code, output, {name: values[0] for name, values in figures.items()}
 
 
 def spice(deck, folder):
@@ -272,7 +251,7 @@ class BenchOnIntegrators(unittest.TestCase):
 
     # ngspice rejects the amplifier with two nodes in the power-up deck
     def test_garbled_netlist(self):
-        self.check_fails("garbled", "exited with 1: noise bench: ngspice failed in powerup.sp")
+        self.check_fails("garbled", "ngspice failed in powerup.sp: Error: not enough parameters in line")
 
     def test_unknown_unit(self):
         self.check_fails("unknown_unit", "exited with 1: noise bench: unreadable res_xhigh_po line")
@@ -380,8 +359,8 @@ OP_NODES = ["in", "out", "xdut.x", "xdut.b", "xdut.ref", "xdut.f", "xdut.p", "xd
 
 
 class WrappedOperatingPoint(unittest.TestCase):
-    """The wrapper adds noise and nothing at DC: the CSA's .op, seeded by
-    the bench's own power-up, is the same with and without it."""
+    """The wrapper adds noise and nothing at DC: the CSA's .op, seeded from
+    the bench's checked quiescent point, is the same with and without it."""
 
     def test_same_op(self):
         plain = csa_netlist()
@@ -395,7 +374,7 @@ class WrappedOperatingPoint(unittest.TestCase):
             saved = dict(os.environ)
             os.environ.update(SPICE_USERINIT_DIR=folder, SIGNOFF_VDD="1.8")
             try:
-                seed(folder, Path(folder, "header.spice"), Path(folder, "wrapped.spice"), 10e-12, 1e-12)
+                quiet_point(folder, Path(folder, "header.spice"), Path(folder, "wrapped.spice"), 10e-12, 1e-12)
             finally:
                 os.environ.clear()
                 os.environ.update(saved)

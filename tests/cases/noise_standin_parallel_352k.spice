@@ -1,8 +1,12 @@
 * ideal integrator with the white noise current of 352 kohm into its input
 .subckt csa IN OUT VDD VSS
 vref ref VSS dc 0.6
+rref ref VSS 1meg
 vb b VSS dc 0.9
+rb b VSS 1meg
 vx IN x dc 0
+* in parallel with vx, so x has a diagonal for its .nodeset under KLU
+rx x IN 1meg
 rp IN ref 352k
 eamp OUT ref ref x 1e4
 cf IN OUT 1p

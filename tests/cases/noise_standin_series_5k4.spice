@@ -1,7 +1,9 @@
 * ideal integrator with the white noise of 5.4 kohm in series with its input
 .subckt csa IN OUT VDD VSS
 vref ref VSS dc 0.6
+rref ref VSS 1meg
 vb b VSS dc 0.9
+rb b VSS 1meg
 rn IN x 5.4k
 eamp OUT ref ref x 1e4
 cf IN OUT 1p

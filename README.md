@@ -7,7 +7,7 @@ gontile is a Magic Tcl library of SKY130 layout primitives. Leaf cells are drawn
 | leaf/ | hand-drawn leaf cells |
 | lib/ | generator procs, lib/instances.tcl lists every instance built |
 | blocks/ | schematics of the blocks: blocks/csa/csa.spice for the pad CSA and blocks/csa/bias.spice for its bias generator csa_bias, and blocks/csa/sizing.tcl, which sizes the input device and writes its leaf count into blocks/csa/pad.tcl |
-| bench/ | ngspice decks; bench/quiescent.py, which powers the CSA up, seeds the .op of a deck from the end of that power-up and runs the pulse, linearity and decay decks; and bench/noise.py, the noise bench, which restores the res_xhigh_po body noise |
+| bench/ | ngspice decks; bench/quiescent.py, which takes the CSA's checked quiescent point (a power-up that seeds an .op which must agree with it) and runs the supply, pulse, linearity and decay decks from it; and bench/noise.py, the noise bench, which restores the res_xhigh_po body noise |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | views/ | committed SPICE and LEF views of every instance |
 | tests/ | unit and calibration tests, tests/cases/ for inputs written here, tests/faults/ for the planted faults that `signoff run` applies to a copy |
