@@ -214,10 +214,12 @@ def read_summary(path):
 
 
 LEAF = """\
-* one input leaf at M1's bias, its drain current noise read through hleaf
+* one input leaf at M1's bias, its drain current noise read through hleaf,
+* on a supply of its own so that the CSA's supply current is the checked one
 vleaf_gate leaf_gate 0 dc 0 ac 1
 vleaf_drain leaf_drain 0 dc 0
-xleaf leaf_drain leaf_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+vleaf_supply leaf_supply 0 dc {vdd}
+xleaf leaf_drain leaf_gate leaf_supply leaf_supply sky130_fd_pr__pfet_01v8 w=5 l=0.5
 hleaf leaf_noise 0 vleaf_drain 1
 """
 
@@ -323,5 +325,7 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except BenchError as error:
+        # the reason goes last, after every line of the run
+        sys.stdout.flush()
         print(f"noise bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -359,11 +359,15 @@ def main(arguments):
     log = Path(folder, f"{deck.stem}.out").read_text()
     for name, value, _ in VALUE.findall(log):
         print(f"{name} = {value}")
+    for line in re.findall(r"^bench: (.+)$", log, re.M):
+        print(line)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except BenchError as error:
+        # the reason goes last, after every line of the run
+        sys.stdout.flush()
         print(f"quiescent point: {error}", file=sys.stderr)
         sys.exit(1)

@@ -71,6 +71,8 @@ The benches start from the checked point. A transient takes a .ic of every node 
 
 The supply bench takes idd_ua, baseline_v and the node voltages of the table below from the checked point. For the start-up rows it powers the CSA up a second time from every node at zero (uic), the supply ramped in 10 us and held to 1.5 ms by gear, with steps of 20 us and then 5 us and 2 us while the end leaves OUT, IN, X, B, REF, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails or drives current back into the supply. The first attempt that ends inside is taken and printed as ramp_step_us, and a run in which none does is voided. The check reads nodes only, so a latch inside the rails is not retried and shows in the start-up rows. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
 
+The saturation and operating-point studies (study/csa_sat.sp and study/csa_op.sp) run through the same runner and probe the devices at the .op that their deck solves from its seeds, which the runner holds to the checked point at IN, OUT and X. The ramps study keeps power-ups of its own, because the ramps are what it studies.
+
 Every power-up integrates by gear. The kit's res_xhigh_po body is a resistance that falls with the voltage across the unit and turns negative above about 44 V on a unit of l 5 um, so the model has roots far outside the rails, and Newton can leave a time step on one. With trapezoidal steps of 5 us, five of the 40 samples at tt ended a power-up there (B at 200 V with X at -0.73 V, or the supply current at -2.2 A), and gear with steps of 5 us and 2 us still left single samples there (one-off runs of earlier decks, not committed). No source of the circuit reaches such voltages, so these are roots of the model and not states that silicon can hold, but which sample lands on one changes with the steps.
 
 The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml --only spec``, the library cells as extracted, and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``).

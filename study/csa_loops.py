@@ -276,5 +276,7 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except BenchError as error:
+        # the reason goes last, after every line of the run
+        sys.stdout.flush()
         print(f"loops study: {error}", file=sys.stderr)
         sys.exit(1)

@@ -45,12 +45,6 @@ UNPROBED = {"diode_n", "diode_n_short", "diode_p4", "cap_n_filter", "cap_p_filte
 FIGURE = re.compile(r"^(\w+_mv) = (\S+)$")
 LEAST = re.compile(r"^least margin at ((?:xbias\.)?\w+\.xm\d+) (\w+)$")
 BLOCK = re.compile(r"^foreach leaf (.*)\n\s*let margin = (.*)$", re.MULTILINE)
-ELEMENT = re.compile(r"^(?:[vicrlex]\w* .*|\.(?:param|csparam|nodeset|ic|op|temp|options?) .*)$", re.MULTILINE | re.IGNORECASE)
-QUIESCENT = re.compile(r"^let ramp = vector\(4\)$.*?^setplot \$quiet_plot$", re.MULTILINE | re.DOTALL)
-
-
-def uncommented(text):
-    return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
 def read_log(text):
@@ -61,18 +55,18 @@ def read_log(text):
         if "_mv" in line:
             found = FIGURE.match(line)
             if found is None:
-                raise AssertionError(f"unread figure line in run.log: {line}")
+                raise AssertionError(f"unread figure line in command.log: {line}")
             figures.setdefault(found.group(1), []).append(float(found.group(2)))
         elif line.startswith("least margin"):
             found = LEAST.match(line)
             if found is None:
-                raise AssertionError(f"unread device line in run.log: {line}")
+                raise AssertionError(f"unread device line in command.log: {line}")
             least.append(found.groups())
     return figures, least
 
 
 def simulate(config, corners, defines=None, jobs=1):
-    """Run the sat bench on the schematics and return the exit code, the output and, for each corner that left a run.log, its figures and the named device."""
+    """Run the sat bench on the schematics and return the exit code, the output and, for each corner that left a command.log, its figures and the named device."""
     command = ["signoff", "sim", config, "sat", "--schematic", "--corner", ",".join(corners), "-j", str(jobs)]
     for name, value in (defines or {}).items():
         command += ["-D", f"{name}={value}"]
@@ -83,7 +77,7 @@ def simulate(config, corners, defines=None, jobs=1):
             cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
         )
         for corner in corners:
-            log = Path(folder, "spec", "sat", corner, "run.log")
+            log = Path(folder, "spec", "sat", corner, "command.log")
             if log.is_file():
                 runs[corner] = read_log(log.read_text())
     return result.returncode, result.stdout + result.stderr, runs
@@ -130,17 +124,16 @@ class CsaSatSchematic(unittest.TestCase):
 class CsaSatDeck(unittest.TestCase):
     deck = (ROOT / "study/csa_sat.sp").read_text()
 
-    # the sources, the subcircuit and the power-up with its guards, comments
-    # aside, in this deck and in the operating point study
-    def test_operating_point_as_in_supply_bench(self):
-        bench = (ROOT / "bench/supply.sp").read_text()
-        for deck in (self.deck, (ROOT / "study/csa_op.sp").read_text()):
-            for pattern, part in ((ELEMENT, 0), (QUIESCENT, 1)):
-                with self.subTest(deck=deck.splitlines()[0], pattern=pattern.pattern):
-                    own = [uncommented(found) for found in pattern.findall(deck.split(".control")[part])]
-                    self.assertEqual(own, [uncommented(found) for found in pattern.findall(bench.split(".control")[part])])
-                    self.assertTrue(own)
-            self.assertNotRegex(deck, r"(?im)^\s*(op|\.op|\.nodeset|\.ic)\b")
+    # both study decks take the checked quiescent point of the benches and
+    # solve its .op once, with no power-up of their own
+    def test_operating_point_of_the_benches(self):
+        config = (ROOT / "study/csa.toml").read_text()
+        for name in ("sat", "op"):
+            deck = (ROOT / f"study/csa_{name}.sp").read_text()
+            with self.subTest(deck=name):
+                self.assertIn(f'command = "python3 bench/quiescent.py study/csa_{name}.sp"', config)
+                self.assertEqual(re.findall(r"(?im)^\s*\.?(op|tran|nodeset|ic)\b", deck), ["op"])
+                self.assertRegex(deck, r"(?m)^print in_op out_op x_op$")
 
     def test_bias_leaves_as_in_bias_study(self):
         own = (ROOT / "study/bias_sat.sp").read_text()
@@ -207,10 +200,11 @@ class CsaSatCalibration(unittest.TestCase):
 
     # the deck may print figures before the run is voided, so only the exit
     # code and signoff's own output count
-    def check_void(self, case):
+    def check_void(self, case, reason):
         code, output, _ = simulate("tests/csa_sat_calibration.toml", ["tt"], {"case": case})
         self.assertNotEqual(code, 0, output)
         self.assertNotIn("_mv=", output)
+        self.assertRegex(output, reason)
 
     def test_every_device(self):
         figures, least = self.run_case("legs")
@@ -263,7 +257,7 @@ class CsaSatCalibration(unittest.TestCase):
         self.assertEqual(least, ("xbias.xsinks.xm2", "bias_follow"))
 
     def test_sink_source_below_ground(self):
-        self.check_void("sink_s_below")
+        self.check_void("sink_s_below", r"v\(xdut\.sink_s\) at -0\.11 V is outside the rails")
 
     def test_output_source_inside(self):
         figures, least = self.run_case("source_s_inside")
@@ -272,20 +266,20 @@ class CsaSatCalibration(unittest.TestCase):
         self.assertEqual(least, ("xbias.xsinks.xm2", "bias_follow"))
 
     def test_output_source_above_supply(self):
-        self.check_void("source_s_above")
+        self.check_void("source_s_above", r"v\(xdut\.source_s\) at 1\.91 V is outside the rails")
 
     def test_garbled_netlist(self):
-        self.check_void("garbled")
+        self.check_void("garbled", r"ngspice failed in powerup\.sp")
 
     def test_lost_leaf(self):
-        self.check_void("lost_leaf")
+        self.check_void("lost_leaf", r"no such device or model name m\.xdut\.xdivider_n\.xm12")
 
     def test_false_root(self):
-        self.check_void("false_root")
+        self.check_void("false_root", r"v\(xdut\.x\) at -0\.57 V is outside the rails")
 
     def test_missing_netlist(self):
         self.assertFalse((ROOT / "tests/cases/csa_sat_missing.spice").exists())
-        self.check_void("missing")
+        self.check_void("missing", r"csa_sat_missing\.spice")
 
 
 if __name__ == "__main__":

@@ -1,43 +1,79 @@
 * stand-in csa with sink_s 0.11 V below ground
 .subckt csa IN OUT VDD VSS
+* every source has 1 Meg beside it, so each node has a diagonal for its
+* .nodeset under KLU; the sources still set every voltage
 
 * nodes, near the CSA's own at tt
 vin IN VSS dc 0.85
+rin_klu IN VSS 1meg
 vout OUT VSS dc 1.05
+rout_klu OUT VSS 1meg
 vf f VSS dc 0.64
+rf_klu f VSS 1meg
 vx x VSS dc 0.35
+rx_klu x VSS 1meg
 vref ref VSS dc 0.35
+rref_klu ref VSS 1meg
 vb b VSS dc 0.35
+rb_klu b VSS 1meg
 vp p VSS dc 1.45
+rp_klu p VSS 1meg
 vsink_s sink_s VSS dc -0.11
+rsink_s_klu sink_s VSS 1meg
 vsource_s source_s VSS dc 1.7
+rsource_s_klu source_s VSS 1meg
 vconveyor conveyor VSS dc 0.9
+rconveyor_klu conveyor VSS 1meg
 vconveyor_load conveyor_load VSS dc 0.5
+rconveyor_load_klu conveyor_load VSS 1meg
 vconveyor_out conveyor_out VSS dc 0.5
+rconveyor_out_klu conveyor_out VSS 1meg
 vdivided divided VSS dc 1.0
+rdivided_klu divided VSS 1meg
 vcompensation compensation VSS dc 0.4
+rcompensation_klu compensation VSS 1meg
 vsink sink VSS dc 1.0
+rsink_klu sink VSS 1meg
 vsource source VSS dc 0.8
+rsource_klu source VSS 1meg
 vibcopy ibcopy VSS dc 1.05
+ribcopy_klu ibcopy VSS 1meg
 vcasn casn VSS dc 1.2
+rcasn_klu casn VSS 1meg
 vcasp casp VSS dc 0.6
+rcasp_klu casp VSS 1meg
 
 * gates, each from its device's source
 vinput_gate VDD input_gate dc 1.0
+rinput_gate_klu VDD input_gate 1meg
 vsink_gate sink_gate sink_s dc 0.6
+rsink_gate_klu sink_gate sink_s 1meg
 vcascode_n_gate cascode_n_gate f dc 0.7
+rcascode_n_gate_klu cascode_n_gate f 1meg
 vsource_p_gate source_s source_p_gate dc 0.57
+rsource_p_gate_klu source_s source_p_gate 1meg
 vcascode_p_gate p cascode_p_gate dc 0.73
+rcascode_p_gate_klu p cascode_p_gate 1meg
 vfollower_gate follower_gate b dc 0.7
+rfollower_gate_klu follower_gate b 1meg
 vreplica_gate replica_gate ref dc 0.75
+rreplica_gate_klu replica_gate ref 1meg
 vconveyor_a_gate conveyor conveyor_a_gate dc 0.6
+rconveyor_a_gate_klu conveyor conveyor_a_gate 1meg
 vconveyor_b_gate conveyor conveyor_b_gate dc 0.62
+rconveyor_b_gate_klu conveyor conveyor_b_gate 1meg
 vconveyor_load_gate conveyor_load_gate VSS dc 0.6
+rconveyor_load_gate_klu conveyor_load_gate VSS 1meg
 vdivider_mo_gate divider_mo_gate VSS dc 0.54
+rdivider_mo_gate_klu divider_mo_gate VSS 1meg
 vdivider_n_gate divider_n_gate VSS dc 0.55
+rdivider_n_gate_klu divider_n_gate VSS 1meg
 vdivider_p_gate VDD divider_p_gate dc 0.76
+rdivider_p_gate_klu VDD divider_p_gate 1meg
 vcompensation_p_gate VDD compensation_p_gate dc 0.9
+rcompensation_p_gate_klu VDD compensation_p_gate 1meg
 vcompensation_n_gate compensation_n_gate VSS dc 0.6
+rcompensation_n_gate_klu compensation_n_gate VSS 1meg
 
 xbias sink source b ref conveyor x ibcopy casn casp VDD VSS csa_bias
 xinput f input_gate VDD VDD standin_leaf_p
@@ -86,16 +122,22 @@ XM12 OUT G S S standin_nfet
 * stand-in csa_bias as for the bias generator's own study, its outputs held by the csa above
 .subckt csa_bias SINK SOURCE FOLLOW REPLICA CONVEYOR IB IBCOPY CASN CASP VDD VSS
 vtail amp_tail VSS dc 1.0
+rtail_klu amp_tail VSS 1meg
 xsources amp_tail SINK CASN CONVEYOR IB VDD standin_sources
 xsinks FOLLOW REPLICA IBCOPY SOURCE CASP VSS standin_sinks
 .ends csa_bias
 
 .subckt standin_sources TAIL SINK CASN CONVEYOR IB S
 vtail S gate_tail dc 1.0
+rtail_klu S gate_tail 1meg
 vsink S gate_sink dc 0.8
+rsink_klu S gate_sink 1meg
 vcasn S gate_casn dc 0.7
+rcasn_klu S gate_casn 1meg
 vconveyor S gate_conveyor dc 0.8
+rconveyor_klu S gate_conveyor 1meg
 vib S gate_ib dc 1.25
+rib_klu S gate_ib 1meg
 XM17 TAIL gate_tail S S standin_pfet
 XM10 SINK gate_sink S S standin_pfet
 XM24 SINK gate_sink S S standin_pfet
@@ -117,11 +159,17 @@ XM32 IB gate_ib S S standin_pfet
 
 .subckt standin_sinks FOLLOW REPLICA IBCOPY SOURCE CASP S
 vfollow gate_follow S dc 0.7
+rfollow_klu gate_follow S 1meg
 vreplica gate_replica S dc 0.65
+rreplica_klu gate_replica S 1meg
 vibcopy gate_ibcopy S dc 0.75
+ribcopy_klu gate_ibcopy S 1meg
 vsource gate_source S dc 0.95
+rsource_klu gate_source S 1meg
 vcasp gate_casp S dc 0.85
+rcasp_klu gate_casp S 1meg
 vcasp_last gate_casp_last S dc 0.85
+rcasp_last_klu gate_casp_last S 1meg
 XM2 FOLLOW gate_follow S S standin_nfet
 XM4 FOLLOW gate_follow S S standin_nfet
 XM7 FOLLOW gate_follow S S standin_nfet
