@@ -13,7 +13,7 @@ OP_TOLERANCE = 5e-3
 CURRENT_TOLERANCE = 1e-3
 RAIL_MARGIN = 0.1
 
-# a deck's first point must be the checked point it was given
+# a deck's first point must be the checked point
 START_TOLERANCE = 1e-4
 
 STEPS = ("20u", "5u", "2u")
@@ -185,10 +185,10 @@ write op.raw
 
 
 def netlist_node(name):
-    """The node inside v(...) when .nodeset and .ic can hold it.
+    """The node inside v(...) when .nodeset can hold it.
 
-    ngspice names a device's own inner nodes DEVICE#PART and takes neither
-    seed nor initial condition on them; extracted nets may end in '#'."""
+    ngspice names a device's own inner nodes DEVICE#PART and takes no seed
+    on them; extracted nets may end in '#'."""
     found = re.fullmatch(r"v\((.+)\)", name)
     if found is None or found.group(1) == "vdd":
         return None
@@ -275,13 +275,13 @@ def quiet_point(folder, header, cells, cdet, cload):
 
 def quiet_file(folder, point, with_start, klu=True):
     """The solver options, the quiescent figures as .csparam and, for a start
-    from the checked point, its .nodeset and .ic of every node.
+    from the checked point, its seeds.
 
-    A transient takes the .ic without uic: its DC solution then holds every
-    node of the netlist at the checked point and solves only the devices'
-    own inner nodes, which neither .ic nor uic can reach. Under uic ngspice
-    starts those at zero, and the body networks of the CSA's pfets kick IN
-    to 1.56 V at the first step."""
+    A transient solves its DC point from the same seeds and options as the
+    checked .op. A .ic of every node held the same point, but ngspice clamps
+    each .ic node by searching the whole matrix at every iteration, which
+    cost 8 s a transient on the CSA, and uic starts the devices' own inner
+    nodes at zero, which kicked IN to 1.56 V at the first step."""
     lines = [SOLVER.rstrip("\n") if klu else SOLVER.replace(" klu", "").rstrip("\n")]
     lines.append(f".csparam quiet_idd = {supply_current(point)!r}")
     for node in READ_NODES:
@@ -290,8 +290,6 @@ def quiet_file(folder, point, with_start, klu=True):
         lines.append(f".csparam quiet_{node.rpartition('.')[2]} = {point[f'v({node})']!r}")
     if with_start:
         lines.append(f'.include "{Path(folder, "nodeset.spice")}"')
-        lines += [f".ic v({node})={value!r}" for name, value in point.items()
-                  if (node := netlist_node(name)) is not None]
     path = Path(folder, "quiet.spice")
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -471,28 +471,18 @@ class QuietFile(unittest.TestCase):
 
     def test_with_start(self):
         folder, lines = self.write(self.POINT, True)
-        self.assertEqual(lines, self.SOLVER + self.FIGURES + [
-            f'.include "{Path(folder, "nodeset.spice")}"',
-            ".ic v(in)=0.85", ".ic v(out)=1.05", ".ic v(xdut.x)=0.35", ".ic v(xdut.ref)=0.36", ".ic v(xdut.b)=0.4",
-            ".ic v(xdut.f)=0.64", ".ic v(xdut.p)=1.45", ".ic v(xdut.sink_s)=0.3", ".ic v(xdut.source_s)=1.67",
-            ".ic v(xdut.a_12_34#)=0.7",
-        ])
+        self.assertEqual(lines, self.SOLVER + self.FIGURES + [f'.include "{Path(folder, "nodeset.spice")}"'])
 
     def test_from_zero(self):
         _, lines = self.write(self.POINT, False)
         self.assertEqual(lines, self.SOLVER + self.FIGURES)
 
-    # the .ic of IN rounded to twelve digits moved the fitted tau of the
-    # decay stand-in by 0.13 %, so every value goes out to the last bit
+    # the bench's figures go out to the last bit
     def test_full_precision(self):
-        point = dict(self.POINT, **{"v(in)": 1.049989500104999, "v(xdut.a_12_34#)": 0.1 + 0.2,
-                                    "i(vsupply)": -1.2677085474783e-04})
+        point = dict(self.POINT, **{"v(in)": 1.049989500104999, "i(vsupply)": -1.2677085474783e-04})
         _, lines = self.write(point, True)
-        values = dict(line.split("=", 1) if line.startswith(".ic") else line.split(" = ", 1)
-                      for line in lines if line.startswith((".ic", ".csparam")))
-        self.assertEqual(float(values[".ic v(in)"]), 1.049989500104999)
+        values = dict(line.split(" = ", 1) for line in lines if line.startswith(".csparam"))
         self.assertEqual(float(values[".csparam quiet_in"]), 1.049989500104999)
-        self.assertEqual(float(values[".ic v(xdut.a_12_34#)"]), 0.1 + 0.2)
         self.assertEqual(float(values[".csparam quiet_idd"]), 1.2677085474783e-04)
 
     def test_missing_read_node(self):
@@ -812,7 +802,7 @@ class Main(unittest.TestCase):
         for name, value in (("in_op", 0.85), ("out_op", 1.05), ("x_op", 0.35)):
             self.assertAlmostEqual(float(figures[name]), value, delta=1e-6)
         self.assertIn(".csparam quiet_idd = 1.8e-05", quiet.splitlines())
-        self.assertIn(".ic v(xdut.source_s)=1.67", quiet.splitlines())
+        self.assertFalse([line for line in quiet.splitlines() if line.startswith(".ic")], quiet)
 
     def test_start_off_the_point(self):
         deck = (CASES / "quiescent_start.sp").read_text()
