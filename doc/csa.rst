@@ -67,7 +67,7 @@ Every bench of the CSA starts from one quiescent point, taken by bench/quiescent
 
 The gate filters set the hold. The sink's filter, 101.6 us, lags the ramp, and in a one-off run of the supply deck at tt held to 4 ms (not committed) the supply current at 1 ms was still 0.38 % and OUT 1.3 mV short of their settled values, while at 1.5 ms they were within 0.007 % and 0.03 mV.
 
-The benches start from the checked point. A transient takes a .ic of every node of the netlist without uic, so its DC solution holds each node at the checked point and solves only the devices' own inner nodes, the body networks of the BSIM4 devices, which neither .ic nor .nodeset can reach. Under uic ngspice starts those nodes at zero, and in a one-off run of the pulse deck at tt (not committed) IN then jumped from 0.936 V to 1.56 V at the first step. The .ic values are written to full double precision, because on the decay bench's ideal integrator of gain 1e5 a value of IN rounded to twelve digits shifted the fitted time constant by 0.13 % (a one-off run of the stand-in of 40.1 Meg, not committed), and tests/test_quiescent.py holds every written value to the last bit. A run is voided when IN, OUT or X at the start of its deck lies more than 0.1 mV from the checked point. In the pulse deck at tt the figures with and without the .ic lines agreed to seven digits (one-off runs, not committed). The noise bench's .noise solves a DC point of its own from the same seeds, and the .op that its deck solves just before is held to the checked point as an attempt is. ngspice-45 runs no .noise under KLU, so that deck alone uses the sparse solver.
+The benches start from the checked point. Each deck includes the seeds and the solver options of the checked .op, so a transient or .noise solves its DC point from the same seeds, and a run is voided when IN, OUT or X at the start of its deck lies more than 0.1 mV from the checked point. In the pulse deck at tt they agreed to seven digits (one-off runs of the deck, not committed). The plan's .ic of every node with uic does not serve, because ngspice starts the devices' own inner nodes, the body networks of the BSIM4 devices, at zero under uic, and neither .ic nor .nodeset can reach them. In a one-off run of the pulse deck at tt IN then jumped from 0.936 V to 1.56 V at the first step. A .ic of every node without uic held the point, but ngspice's load routine clears the row of every .ic node against every node of the circuit at each iteration (CKTload in ngspice's source), and it cost 8 s a transient (48 s against 40 s for the pulse deck at tt, four runs side by side on an idle machine). It was dropped after the CI run at 95ea9f4, in which the linearity bench took 660 s a run. The .noise deck alone uses the sparse solver, because ngspice-45 runs no .noise under KLU, and the .op that it solves just before .noise is held to the checked point as an attempt is.
 
 The supply bench takes idd_ua, baseline_v and the node voltages of the table below from the checked point. For the start-up rows it powers the CSA up a second time from every node at zero (uic), the supply ramped in 10 us and held to 1.5 ms by gear, with steps of 20 us and then 5 us and 2 us while the end leaves OUT, IN, X, B, REF, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails or drives current back into the supply. The first attempt that ends inside is taken and printed as ramp_step_us, and a run in which none does is voided. The check reads nodes only, so a latch inside the rails is not retried and shows in the start-up rows. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
 
@@ -165,7 +165,7 @@ Noise
 
 ENC is measured by the noise bench, bench/noise.py, a command that signoff runs once for each corner with Cdet 10 pF and Cload 1 pF. It copies the netlist that it is given and wraps every res_xhigh_po unit in it, because the kit writes the body as a resistance that depends on its own voltage and ngspice turns that into a noiseless behavioural source. Only the two heads, about 190 ohm together, would keep their noise. The wrapper adds a resistor of the body's value, from the kit's rbody0 with its current-crowding term below 0.69 um, from a private node to ground, and a transconductance driven by that node across the unit. Its gain is one over the unit's whole resistance, heads included, so the current is the Norton form of the body's noise behind its heads and a short unit reads 4kTR as well as a long one. The private node carries no current, so the wrapper moves no node at DC. It accepts the unit in the forms that the schematic views and Magic's extraction write (``sky130_fd_pr__res_xhigh_po_0p69 l=5``, or the kit's base name with ``w=`` and ``l=``) and stops on any other line that names the resistor.
 
-The bench then takes the checked quiescent point of bench/quiescent.py on the wrapped netlist (Quiescent point), and its deck starts from it. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
+The bench then takes the checked quiescent point of bench/quiescent.py on the wrapped netlist (Quiescent point), and its deck solves from its seeds. The shaper is an ideal CR-RC of 500 ns peaking behind a voltage-controlled buffer, its resistors being transconductances, so it adds no noise. ENC is the rms output of .noise from 100 Hz to 100 MHz divided by the shaper's peak for 1 fC, a current pulse of 10 ns into IN, from a transient with steps of at most 50 ns. slope_e_pf repeats both at Cdet 15 pF.
 
 The figures below are from ``signoff run signoff/csa_pad.toml`` on the schematic, in a run of .ci/run on a clean clone after 4 pF went onto MO's gate (Stability), which moved ENC by at most 0.6 e-. Every corner meets the enc row (at most 900 e-), and the hot corners stay under the 700 e- of the plan. The slope misses its stretch row (at most 20 e-/pF) at the two hot corners.
 
@@ -246,7 +246,7 @@ Before the gate filters, one run of the noise bench took 56 s at tt on one core 
 Charge response
 ---------------
 
-The pulse, linearity and decay benches (bench/pulse.sp, bench/linearity.sp and bench/decay.sp) are ngspice decks that bench/quiescent.py runs as signoff commands. It takes the checked quiescent point (Quiescent point), inserts the kit, the cells, the seeds and the .ic of every node after the deck's title line, and runs the deck, whose every transient starts from that point. The decks read node voltages only, so they run unchanged on the extracted netlist.
+The pulse, linearity and decay benches (bench/pulse.sp, bench/linearity.sp and bench/decay.sp) are ngspice decks that bench/quiescent.py runs as signoff commands. It takes the checked quiescent point (Quiescent point), inserts the kit, the cells and its seeds after the deck's title line, and runs the deck, whose every transient solves its DC point from those seeds. The decks read node voltages only, so they run unchanged on the extracted netlist.
 
 The charge is a current of 10 ns into IN, between the half-points of 1 ns edges, 0.1 uA for 1 fC, through the bench's 10 pF detector with 1 pF on OUT. A positive charge is a current into IN and moves OUT down. The decks integrate with trapezoidal steps and the KLU solver. In one-off runs of the pulse deck at tt (not committed), gear with steps of at most 10 ns read the rise as 44.5 ns against 46.6 ns with trapezoidal steps of 10 ns and of 2 ns, and gear read inl_pos_pct as 0.27 % where trapezoidal steps give 0.03 %, because gear damps the fast edge.
 
@@ -301,6 +301,20 @@ Decay
 
 The decay bench injects 1 fC and runs two transients from the checked point. The first runs 3 us with steps of at most 100 ns around the charge step and takes the step, the peak of OUT of either sign, and the run is voided when the output has not peaked by 2 us. The second runs the whole 100 us again with steps of at most 250 ns, which the fit needs only after the peak. tau_us is minus the inverse slope of a least-squares line through the logarithm of the step between the times when it has fallen to 80 % and to 20 % of the first run's peak, on an even grid of 250 ns, and tau_tc_us is tau_us times k(T), because ngspice keeps every res_xhigh_po body at its 25 C value (Quiescent point). When 250 ns leaves fewer than 100 time points between those two times, as it does for a tau under about 18 us (divider_missized, for one), the second transient runs again with a limit of a 120th of that window. The run prints the count as fit_points and the limit taken as decay_limit_ns, and is voided when no run leaves 100 points.
 
+
+The study bench decay_fine runs the same deck with a limit of 100 ns over the whole decay (``signoff sim study/csa.toml decay_fine --schematic --samples 0 --at cdet=10p --at cload=1p``). Its tau_us against the bench's, both on the schematic:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "100 ns (us)", "Bench (us)", "Difference (%)"
+   "tt", "25.2259", "25.2153", "-0.042"
+   "ss_cold", "24.7573", "24.7532", "-0.017"
+   "ss_hot", "26.5654", "26.5715", "+0.023"
+   "ff_cold", "24.5429", "24.5412", "-0.007"
+   "ff_hot", "26.3820", "26.3823", "+0.001"
+
+The bench's figures are those of ``signoff run signoff/csa_pad.toml`` in the run of .ci/run at commit 95ea9f4, and the 100 ns runs were made on the working tree of this step before its first commit, with the same deck. The two agree within 0.05 % at every corner, inside the 0.5 % asked of the coarser limit. The 100 ns deck took 162 s at tt with five runs side by side.
 
 The figures below are from the same run.
 
@@ -434,17 +448,17 @@ Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when s
 Bench time
 ----------
 
-The times below are those of each run in ``signoff run signoff/csa_pad.toml`` during a run of .ci/run on a clean clone, eight runs side by side on the machine's eight cores, from the start of each run's deck to the end of its log. The budgets are the plan's for a run on the extracted CSA, after the step that makes runs cheaper.
+The times below are those of each run in ``signoff run signoff/csa_pad.toml`` during the run of .ci/run on a clean clone of 5774d56, eight runs side by side, from the start of each run's folder to the end of its log, beside the run at 95ea9f4 (transients with a .ic of every node) and the run before the shared quiescent point. The budgets are the plan's for a run on the extracted CSA.
 
 .. csv-table::
    :header-rows: 1
 
-   "Bench", "Runs", "Mean (s)", "Greatest (s)", "Budget (s)"
-   "supply", "45", "109", "215", "60"
-   "decay", "45", "100", "151", "45"
-   "bias", "45", "4", "7", "10"
-   "noise", "5", "195", "217", "120"
-   "pulse", "5", "85", "105", "30"
-   "linearity", "5", "434", "462", "90"
+   "Bench", "Runs", "Mean (s)", "Greatest (s)", "Mean at 95ea9f4 (s)", "Mean before (s)", "Budget (s)"
+   "supply", "45", "137", "234", "128", "109", "60"
+   "decay", "45", "172", "309", "176", "100", "45"
+   "bias", "45", "4", "6", "4", "4", "10"
+   "noise", "5", "351", "401", "255", "195", "120"
+   "pulse", "5", "133", "160", "109", "85", "30"
+   "linearity", "5", "483", "518", "660", "434", "90"
 
-The spec group took 1735 s. Every bench on the whole CSA misses its budget on the schematic (row C25 of the design review). A run of the charge benches reads the netlist twice, once for the power-up and once for its deck, powers the CSA up over 1.5 ms, and solves a seeded DC point for each transient, and every Newton iteration on the 4,067 devices costs about 60 ms. The linearity bench runs twenty transients of 1 us. The supply bench's two power-ups at 5 us now solve with KLU. Once csa is laid out the same runs repeat on the extracted netlist, which CI's 60 minutes can hold only with the cheaper runs of the next step.
+The spec group took 2433 s and the faults 502 s, and .ci/run took 62.0 minutes, over its 60. Every bench on the whole CSA misses its budget, and the shared quiescent point made every run but the bias bench's dearer than before it (row C25 of the design review). Each run now reads the netlist three times (power-up, checked .op, deck) where it read it twice, and the checked .op alone took 18.8 s at tt on an idle machine, 9.4 s of it reading the netlist. The supply bench's fast power-up now starts at steps of 20 us and took the 5 us retry in 17 of its 45 runs. The next means are the device count of the second half of step 11, one deck that solves the checked .op before its transients, which saves a netlist read a run, and fewer jobs side by side if memory bandwidth, not cores, sets the time.
