@@ -75,21 +75,21 @@ The saturation and operating-point studies (study/csa_sat.sp and study/csa_op.sp
 
 Every power-up integrates by gear. The kit's res_xhigh_po body is a resistance that falls with the voltage across the unit and turns negative above about 44 V on a unit of l 5 um, so the model has roots far outside the rails, and Newton can leave a time step on one. With trapezoidal steps of 5 us, five of the 40 samples at tt ended a power-up there (B at 200 V with X at -0.73 V, or the supply current at -2.2 A), and gear with steps of 5 us and 2 us still left single samples there (one-off runs of earlier decks, not committed). No source of the circuit reaches such voltages, so these are roots of the model and not states that silicon can hold, but which sample lands on one changes with the steps.
 
-The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml --only spec``, the library cells as extracted, and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``).
+The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml`` in the run of .ci/run on a clean clone of 5774d56, the library cells as extracted, and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``).
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "idd_ua", "idd_tc_ua", "baseline_v", "IN (V)", "X (V)", "REF (V)", "F (V)", "idd_ramp_pct", "baseline_ramp_mv", "sat_margin_mv", "set by"
-   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.005", "0.02", "113.7", "output source"
-   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.008", "0.02", "60.0", "CASN leg of csa_bias"
-   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.004", "0.02", "67.8", "output source"
-   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.007", "0.02", "105.0", "CASN leg of csa_bias"
-   "ff_hot", "107.1", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.004", "0.01", "58.7", "output source"
+   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.0005", "0.0016", "113.7", "output source"
+   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.0006", "0.0018", "60.0", "CASN leg of csa_bias"
+   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.0005", "0.0021", "67.8", "output source"
+   "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.0006", "0.0017", "105.0", "CASN leg of csa_bias"
+   "ff_hot", "107.2", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.0006", "0.0024", "58.7", "output source"
 
 sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.toml`` in a run of .ci/run on a clean clone, after 4 pF went onto MO's gate (Stability). The two new MiM arrays draw mismatch of their own, so sample k is not the same draw as in the runs before them. Every sample took its quiescent power-up at 5 us, and two took their fast power-up at 2 us. Before the retry on a supply current that flows back into the supply, sample 40 of an earlier drawing had ended its fast power-up that way.
+The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.toml`` in the run of .ci/run on a clean clone of 5774d56. Samples 2, 16 and 17 took their quiescent point at 5 us, and 14 samples took their fast power-up at 5 us, every other attempt being at 20 us. The start-up figures fell by about ten times against the runs before the shared quiescent point, whose reference was the end of a slow power-up and not the checked .op.
 
 .. csv-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.
    "idd_ua", "126.4", "4.56", "115.5", "136.6"
    "idd_tc_ua", "127.1", "4.58", "116.1", "137.3"
    "baseline_v", "1.053", "0.0119", "1.016", "1.075"
-   "idd_ramp_pct", "0.0054", "0.0001", "0.0052", "0.0058"
-   "baseline_ramp_mv", "0.019", "0.001", "0.017", "0.020"
+   "idd_ramp_pct", "0.00053", "0.00003", "0.00049", "0.00062"
+   "baseline_ramp_mv", "0.0018", "0.0002", "0.0016", "0.0022"
    "X (V)", "0.342", "0.0034", "0.334", "0.349"
    "REF (V)", "0.342", "0.0021", "0.337", "0.346"
 
@@ -461,4 +461,4 @@ The times below are those of each run in ``signoff run signoff/csa_pad.toml`` du
    "pulse", "5", "133", "160", "109", "85", "30"
    "linearity", "5", "483", "518", "660", "434", "90"
 
-The spec group took 2433 s and the faults 502 s, and .ci/run took 62.0 minutes, over its 60. Every bench on the whole CSA misses its budget, and the shared quiescent point made every run but the bias bench's dearer than before it (row C25 of the design review). Each run now reads the netlist three times (power-up, checked .op, deck) where it read it twice, and the checked .op alone took 18.8 s at tt on an idle machine, 9.4 s of it reading the netlist. The supply bench's fast power-up now starts at steps of 20 us and took the 5 us retry in 17 of its 45 runs. The next means are the device count of the second half of step 11, one deck that solves the checked .op before its transients, which saves a netlist read a run, and fewer jobs side by side if memory bandwidth, not cores, sets the time.
+The spec group took 2433 s and the faults 502 s, and .ci/run took 62.0 minutes, over its 60. Every bench on the whole CSA misses its budget, and the shared quiescent point made every run but the bias bench's dearer than before it (row C25 of the design review). Each run now reads the netlist three times (power-up, checked .op, deck) where it read it twice, and the checked .op alone took 18.8 s at tt, 9.4 s of it reading the netlist, with four runs side by side on an otherwise idle machine. The supply bench's fast power-up now starts at steps of 20 us and took the 5 us retry in 17 of its 45 runs. The next means are the device count of the second half of step 11, one deck that solves the checked .op before its transients, which saves a netlist read a run, and fewer jobs side by side if memory bandwidth, not cores, sets the time.
