@@ -89,7 +89,7 @@ The figures below are from the supply bench in ``signoff run signoff/csa_pad.tom
 
 sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.toml`` in the run of .ci/run on a clean clone of 5774d56. Samples 2, 16 and 17 took their quiescent point at 5 us, and 14 samples took their fast power-up at 5 us, every other attempt being at 20 us. The start-up figures fell by about ten times against the runs before the shared quiescent point, whose reference was the end of a slow power-up and not the checked .op.
+The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.toml`` in the run of .ci/run on a clean clone of 5774d56. Samples 2, 16 and 17 took their quiescent point at 5 us, and 14 samples took their fast power-up at 5 us, every other attempt being at 20 us. The start-up figures fell by about ten times against the run before the shared quiescent point, whose reference was the end of a slow power-up and not the checked .op; which of the two changes caused it was not run down.
 
 .. csv-table::
    :header-rows: 1
