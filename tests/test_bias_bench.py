@@ -44,11 +44,12 @@ class BiasCalibration(unittest.TestCase):
         figures = self.figures(case, "mv", {"ib_rs_mv": expected}, delta=0.01)
         self.assertEqual(figures["ib_rs_mv"][0] >= limits["min"], passes)
 
-    def check_startup(self, case, expected, passes):
+    def check_startup(self, case, expected, passes, delta=0.001):
         limits = row("bias_startup")
         self.assertEqual(limits["figure"], "bias.startup_error_pct")
-        figures = self.figures(case, "pct", {"startup_error_pct": expected}, delta=0.001)
+        figures = self.figures(case, "pct", {"startup_error_pct": expected}, delta=delta)
         self.assertEqual(figures["startup_error_pct"][0] <= limits["max"], passes)
+        return figures
 
     def check_void(self, case, unit):
         code, output, figures = simulate(case, unit)
@@ -105,12 +106,41 @@ class BiasCalibration(unittest.TestCase):
     def test_startup_0_9_percent_low(self):
         self.check_startup("startup_minus_0_9", 0.9, passes=True)
 
+    # the figure is the greatest error over the last 50 us, 150 to 200 us:
+    # a swing of 1.1 % with a 0.6 us period, read at steps of 20 ns, shows
+    # at least 1.1 cos(pi / 30) = 1.094 %, whatever point the run ends on
+    def test_window_swing_1_1_percent(self):
+        self.check_startup("window_sine_1_1", 1.1, passes=False, delta=0.0061)
+
+    def test_window_swing_0_9_percent(self):
+        self.check_startup("window_sine_0_9", 0.9, passes=True, delta=0.0051)
+
+    # 5 % from 148 to 149 us, before the window, and at the .op after
+    def test_window_before(self):
+        figures = self.check_startup("window_before", 0.0, passes=True)
+        self.assertAlmostEqual(figures["startup_end_pct"][0], 0.0, delta=0.001)
+
+    # 1.1 % low from 151 to 152 us, inside the window, and at the .op at
+    # the end, which a reading of the last point alone would pass
+    def test_window_inside(self):
+        figures = self.check_startup("window_inside", 1.1, passes=False)
+        self.assertAlmostEqual(figures["startup_end_pct"][0], 0.0, delta=0.001)
+
+    # the greater of two errors, in either order
+    def test_window_low_then_high(self):
+        self.check_startup("window_low_then_high", 1.1, passes=False)
+
+    def test_window_high_then_low(self):
+        self.check_startup("window_high_then_low", 1.1, passes=False)
+
     # every leg its own current, the pfet legs sourcing and the nfet legs
     # sinking, each read positive
     def test_outputs(self):
         expected = {
             "iref_ua": 2.0,
             "iref_end_ua": 2.0,
+            "iref_least_ua": 2.0,
+            "iref_greatest_ua": 2.0,
             # 2 uA / 0.9950708
             "iref_tc_ua": 2.0099072,
             "ib_ua": 3.0,

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import tomllib
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from calibration import row
@@ -108,37 +109,43 @@ def configure(name, cells=None, bias=None, deck=None):
     return config
 
 
-def run_folder(config, corner):
-    return ROOT / config.parent / "out" / corner / "spec/bias" / corner
+def run_log(config, corner):
+    """The run.log of the one run under the corner's folder, whose name signoff extends by any --at setting."""
+    logs = list((ROOT / config.parent / "out" / corner / "spec/bias").glob(f"{corner}*/run.log"))
+    if len(logs) != 1:
+        raise AssertionError(f"{len(logs)} run logs for {corner} under {config.parent}")
+    return logs[0]
 
 
-def simulate(config, corners=CORNERS):
-    """Run the bias bench on the schematics at each corner; return the figures of each run.log, or None where
-    the bench voided the run because its .op found no solution at the set supply."""
-    results = {}
-    for corner in corners:
+def simulate(config, corners=CORNERS, at=()):
+    """Run the bias bench on the schematics at each corner, the corners side by side; return the figures of each
+    run.log, or None where the bench voided the run because its .op found no solution at the set supply."""
+    def run(corner):
         command = [
             "signoff", "sim", str(config), "bias", "--schematic", "--corner", corner,
             "--samples", "0", "-j", "1", "--out", str(config.parent / "out" / corner),
         ]
+        for setting in at:
+            command += ["--at", setting]
         result = subprocess.run(
-            command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+            command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
         )
         output = result.stdout + result.stderr
         if result.returncode != 0 and "vector no_such_vector is not available" in output:
-            results[corner] = None
-            continue
+            return None
         if result.returncode != 0:
             raise AssertionError(f"signoff sim failed at {corner}:\n{output}")
-        if not re.search(rf"^bias {corner}: ", output, re.MULTILINE):
+        if not re.search(rf"^bias {corner}\b.*: ", output, re.MULTILINE):
             raise AssertionError(f"no figures at {corner}:\n{output}")
         figures = {}
-        for line in (run_folder(config, corner) / "run.log").read_text().splitlines():
+        for line in run_log(config, corner).read_text().splitlines():
             found = FIGURE.match(line.strip())
             if found is not None:
                 figures[found[1]] = float(found[2])
-        results[corner] = figures
-    return results
+        return figures
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        return dict(zip(corners, pool.map(run, corners)))
 
 
 def subckt(text, name):
@@ -188,16 +195,21 @@ def loop_differences(bias, loop):
     return differences
 
 
+# the .op figures alone are read here, so the power-up runs with steps of
+# 1 us, which costs a fiftieth of the bench's 20 ns
+OP_ONLY = ("step_limit=1u",)
+
+
 class ResistorTemperature(unittest.TestCase):
     """The k(T) of the bench against a second simulation with every res_xhigh_po body shortened by k(125 C)."""
 
     @classmethod
     def setUpClass(cls):
-        cls.unchanged = simulate(configure("unchanged_ss_hot"), ["ss_hot"])["ss_hot"]
+        cls.unchanged = simulate(configure("unchanged_ss_hot"), ["ss_hot"], at=OP_ONLY)["ss_hot"]
 
     def copy(self, name, factor):
         config = configure(name, cells={cell: scaled(cell, factor) for cell in RESISTORS})
-        figures = simulate(config, ["ss_hot"])["ss_hot"]
+        figures = simulate(config, ["ss_hot"], at=OP_ONLY)["ss_hot"]
         return figures["iref_ua"] / self.unchanged["iref_tc_ua"] - 1
 
     def test_body_coefficient(self):
@@ -205,7 +217,7 @@ class ResistorTemperature(unittest.TestCase):
         self.assertLess(abs(self.copy("body_k", k_t(125))), 0.02)
 
         # the run read the copies, not the built cells
-        cells = (run_folder(RUNS / "body_k/config.toml", "ss_hot") / "cells.spice").read_text()
+        cells = (run_log(RUNS / "body_k/config.toml", "ss_hot").parent / "cells.spice").read_text()
         self.assertIn("sky130_fd_pr__res_xhigh_po_0p69 l=3.9\n", cells)
         self.assertIn("sky130_fd_pr__res_xhigh_po_0p69 l=18.72\n", cells)
         self.assertNotIn("sky130_fd_pr__res_xhigh_po_0p69 l=5\n", cells)
