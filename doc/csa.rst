@@ -71,39 +71,43 @@ The benches start from the checked point. Each deck includes the seeds and the s
 
 The supply bench takes idd_ua, baseline_v and the node voltages of the table below from the checked point. For the start-up rows it powers the CSA up a second time from every node at zero (uic), the supply ramped in 10 us and held to 1.5 ms by gear, with steps of 20 us and then 5 us and 2 us while the end leaves OUT, IN, X, B, REF, F, P or the sources of the two degenerated arrays more than 0.1 V outside the rails or drives current back into the supply. The first attempt that ends inside is taken and printed as ramp_step_us, and a run in which none does is voided. The check reads nodes only, so a latch inside the rails is not retried and shows in the start-up rows. idd_tc_ua is idd_ua divided by k(T), as in the bias bench, because every current of the CSA, the REF divider's included, is set by res_xhigh_po strings.
 
+Steps of 20 us by gear cannot carry a swing of csa_bias's start-up leg, whose period was 0.6 us before the leg's comparator got its 2 pF (doc/bias.rst, Start-up). The study study/csa_startup.sp powers the CSA up from zero with the same 10 us ramp by trapezoidal steps of at most 0.2 us to 1 ms, and reads the greatest difference of the supply current and of OUT from the checked point over the last 50 us (``signoff sim study/csa.toml startup_fine --schematic --samples 0``, outside CI). At the five corners the supply current stays within 0.058 to 0.074 % and OUT within 0.16 to 0.24 mV of the checked point there, the tail of the gate filters' settling, and the supply current moves by at most 0.06 uA within that window. With csa_bias as it was before the 2 pF, the study's run at tt had not ended when signoff stopped it after 30 minutes. A run takes about 540 s with five side by side, against about 90 s for the whole supply bench at tt, so the study is not part of CI, and csa_startup and csa_startup_baseline are judged on the supply bench's steps of 20 us. The locked pending list has no row for this, so it stands in the design review (row C35).
+
 The saturation and operating-point studies (study/csa_sat.sp and study/csa_op.sp) run through the same runner and probe the devices at the .op that their deck solves from its seeds, which the runner holds to the checked point at IN, OUT and X. The ramps study keeps power-ups of its own, because the ramps are what it studies.
 
 Every power-up integrates by gear. The kit's res_xhigh_po body is a resistance that falls with the voltage across the unit and turns negative above about 44 V on a unit of l 5 um, so the model has roots far outside the rails, and Newton can leave a time step on one. With trapezoidal steps of 5 us, five of the 40 samples at tt ended a power-up there (B at 200 V with X at -0.73 V, or the supply current at -2.2 A), and gear with steps of 5 us and 2 us still left single samples there (one-off runs of earlier decks, not committed). No source of the circuit reaches such voltages, so these are roots of the model and not states that silicon can hold, but which sample lands on one changes with the steps.
 
-The figures below are from the supply bench in ``signoff run signoff/csa_pad.toml`` in the run of .ci/run on a clean clone of 5774d56, the library cells as extracted, and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``).
+The figures below are from the supply bench with the 2 pF on csa_bias's start-up comparator (``signoff sim signoff/csa_pad.toml supply``, the library cells as extracted), and the margins from the saturation study (``signoff sim study/csa.toml sat --schematic``) of the run before them. The quiescent figures are those of the run of .ci/run on a clean clone of 5774d56 to four digits.
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "idd_ua", "idd_tc_ua", "baseline_v", "IN (V)", "X (V)", "REF (V)", "F (V)", "idd_ramp_pct", "baseline_ramp_mv", "sat_margin_mv", "set by"
-   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.0005", "0.0016", "113.7", "output source"
-   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.0006", "0.0018", "60.0", "CASN leg of csa_bias"
-   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.0005", "0.0021", "67.8", "output source"
+   "tt", "126.8", "127.4", "1.052", "0.936", "0.342", "0.342", "0.639", "0.0005", "0.0018", "113.7", "output source"
+   "ss_cold", "138.8", "118.5", "1.038", "0.766", "0.287", "0.287", "0.695", "0.0008", "0.0021", "60.0", "CASN leg of csa_bias"
+   "ss_hot", "106.9", "137.0", "1.061", "1.135", "0.376", "0.376", "0.539", "0.0005", "0.0022", "67.8", "output source"
    "ff_cold", "139.1", "118.7", "1.044", "0.799", "0.322", "0.323", "0.698", "0.0006", "0.0017", "105.0", "CASN leg of csa_bias"
-   "ff_hot", "107.2", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.0006", "0.0024", "58.7", "output source"
+   "ff_hot", "107.2", "137.4", "1.065", "1.172", "0.413", "0.414", "0.538", "0.0005", "0.0020", "58.7", "output source"
 
 sat_margin_mv is the least Vds - Vdsat over M1, the folding sink and cascode, the output source and cascode, the follower and its replica, both sides of the conveyor pair, its load, MO and the divider and compensation outputs, and the outputs and tail of csa_bias, one probed leaf per instance, at the same quiescent point on the schematic (``signoff sim study/csa.toml sat --schematic``). At ss_hot the folding sink is within 0.09 mV of the output source.
 
-The 40 samples at tt give the figures below, from ``signoff run signoff/csa_pad.toml`` in the run of .ci/run on a clean clone of 5774d56. Samples 2, 16 and 17 took their quiescent point at 5 us, and 14 samples took their fast power-up at 5 us, every other attempt being at 20 us. The start-up figures fell by about ten times against the run before the shared quiescent point, whose reference was the end of a slow power-up and not the checked .op; which of the two changes caused it was not run down.
+The 40 samples at tt give the figures below, from the same ``signoff sim signoff/csa_pad.toml supply``. The 2 pF are one more instance that draws mismatch, so every device after it in the netlist draws other values than before and the 40 samples are not those of earlier runs. Sample 7 took its quiescent point at 5 us, and samples 3, 4, 23, 27, 29, 32 and 38 took their fast power-up at 5 us, every other attempt being at 20 us. Sample 16 misses csa_startup_mc (below), and the start-up rows of the table leave it out, as the other rows do not.
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "Mean", "Sigma", "Least", "Greatest"
-   "idd_ua", "126.4", "4.56", "115.5", "136.6"
-   "idd_tc_ua", "127.1", "4.58", "116.1", "137.3"
-   "baseline_v", "1.053", "0.0119", "1.016", "1.075"
-   "idd_ramp_pct", "0.00053", "0.00003", "0.00049", "0.00062"
-   "baseline_ramp_mv", "0.0018", "0.0002", "0.0016", "0.0022"
-   "X (V)", "0.342", "0.0034", "0.334", "0.349"
-   "REF (V)", "0.342", "0.0021", "0.337", "0.346"
+   "idd_ua", "125.8", "4.52", "117.1", "134.9"
+   "idd_tc_ua", "126.4", "4.55", "117.6", "135.6"
+   "baseline_v", "1.051", "0.0128", "1.009", "1.085"
+   "idd_ramp_pct", "0.00054", "0.00003", "0.00050", "0.00062"
+   "baseline_ramp_mv", "0.0018", "0.0002", "0.0016", "0.0023"
+   "X (V)", "0.342", "0.0039", "0.335", "0.350"
+   "REF (V)", "0.342", "0.0025", "0.337", "0.348"
 
-The baseline's sigma of 11.9 mV misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. Its terms are split under Charge response (Mismatch).
+In sample 16 the CSA has two operating points with every node inside the rails. The quiescent point's 0.5 ms ramp ends at 120.69 uA with OUT at 1.0089 V, and the supply bench's 10 us ramp at 127.07 uA with OUT at 1.0365 V, 5.3 % and 27.6 mV away, so csa_startup_mc misses there. Both are .op solutions, each found again by the seeded .op from its own end, and they differ in csa_bias's current, 5.6 % higher in the second with b 4.3 mV above a, against 1.2 mV below it in the first. The fine power-up of study/csa_startup.sp on sample 16 ends at the second point too, so the steps do not choose it. In signoff's own run the same deck ended at 5.38 mA, a root of the model, where direct runs of the deck ended at 127.07 uA, and this difference was not run down. The cause of the second point was not found, and csa_startup_mc stands on signoff/pending as missed (row C36 of the design review).
+
+The baseline's sigma of 12.8 mV, with sample 16 at its first point, misses the stretch row baseline_mc, which asks for at most 6.66 mV of sigma (20 mV at three sigma), and the run prints it as missed on the schematic. Without sample 16 it is 10.9 mV. Its terms, split under Charge response (Mismatch), are from the samples before the 2 pF.
 
 Branch currents
 ---------------
@@ -384,7 +388,7 @@ By estimate from the samples, with each mirror's sigma falling as the square roo
 Faults
 ~~~~~~
 
-Two planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy. Both were caught in the run of .ci/run on a clean clone, with the figures below.
+Three planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy. feedback_doubled and divider_missized were caught in the run of .ci/run on a clean clone of 5774d56, with the figures below. The figures of startup_filter_removed are those of the bias bench on a checkout whose csa_bias lacks xstart_filter, as the patch leaves it (``signoff sim signoff/csa_pad.toml bias --schematic --samples 0``).
 
 .. csv-table::
    :header-rows: 1
@@ -392,6 +396,7 @@ Two planted faults in signoff/csa_pad.toml must each make a row fail, and ``sign
    "Fault", "Patch", "Must fail", "Figures on the copy"
    "feedback_doubled", "Cf built of mim_2p, eight MiM units, in blocks/csa/csa.spice", "spec:gain/schematic", "gain_mv_fc 0.5015 to 0.5023 over the five corners, against at least 0.9"
    "divider_missized", "mirror_n_20to1 built 5:1 in lib/instances.tcl, rebuilt by ``make``", "spec:decay/schematic", "tau_us 6.24 to 6.66 us over the five corners, against at least 10 us"
+   "startup_filter_removed", "csa_bias without the 2 pF on its start-up comparator's output, in blocks/csa/bias.spice", "spec:bias_startup/schematic", "startup_error_pct 184.9 % at tt, 142.3 % at ss_cold, 68.7 % at ss_hot, 211.7 % at ff_cold and 0.026 % at ff_hot, against at most 1 %"
 
 mirror_n_20to1 is both MO's divider and the last stage of the compensation leg, so divider_missized leaves the quiescent currents at IN matched and only the signal current four times too large. Once csa is laid out, the same entries judge the layout items gain and decay.
 
@@ -443,7 +448,7 @@ The runs below were made before the gate filters and the gear integration of the
    "ff_cold, sample 3", "0.5 ms", "213.2", "0.064", "-0.59", "normal"
    "ff_cold, sample 4", "0.5 ms", "131.3", "1.800", "187.1", "normal"
 
-Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when signoff stopped it after 30 minutes, and ff_hot sample 7 ended its 10 us ramp with IN at 0.333 V and OUT at 0.992 V, against 1.17 V and 1.071 V after its other two ramps, with B inside the rails, either still settling or held elsewhere. The sign-off runs mismatch samples at tt alone, where the 10 us ramp ends normally in all 40 samples, so csa_startup_mc passes. Whether silicon locks in these states, or only the body model of Rs leaves its range, is not settled by these runs. The row stands in the design review (row C13).
+Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when signoff stopped it after 30 minutes, and ff_hot sample 7 ended its 10 us ramp with IN at 0.333 V and OUT at 0.992 V, against 1.17 V and 1.071 V after its other two ramps, with B inside the rails, either still settling or held elsewhere. The sign-off runs mismatch samples at tt alone, where the 10 us ramp ended normally in all 40 samples before the 2 pF on csa_bias's start-up comparator changed the draws, and misses in sample 16 since (Quiescent point). Whether silicon locks in these states, or only the body model of Rs leaves its range, is not settled by these runs. The row stands in the design review (row C13).
 
 Bench time
 ----------
@@ -461,4 +466,4 @@ The times below are those of each run in ``signoff run signoff/csa_pad.toml`` du
    "pulse", "5", "133", "160", "109", "85", "30"
    "linearity", "5", "483", "518", "660", "434", "90"
 
-The spec group took 2433 s and the faults 502 s, and .ci/run took 62.0 minutes, over its 60. Every bench on the whole CSA misses its budget, and the shared quiescent point made every run but the bias bench's dearer than before it (row C25 of the design review). Each run now reads the netlist three times (power-up, checked .op, deck) where it read it twice, and the checked .op alone took 18.8 s at tt, 9.4 s of it reading the netlist, with four runs side by side on an otherwise idle machine. The supply bench's fast power-up now starts at steps of 20 us and took the 5 us retry in 17 of its 45 runs. The next means are the device count of the second half of step 11, one deck that solves the checked .op before its transients, which saves a netlist read a run, and fewer jobs side by side if memory bandwidth, not cores, sets the time.
+The bias bench's runs have since grown to about 69 s, with the steps of 20 ns that its start-up needs (doc/bias.rst, Bench time), and the fault startup_filter_removed adds five of them. The spec group took 2433 s and the faults 502 s, and .ci/run took 62.0 minutes, over its 60. Every bench on the whole CSA misses its budget, and the shared quiescent point made every run but the bias bench's dearer than before it (row C25 of the design review). Each run now reads the netlist three times (power-up, checked .op, deck) where it read it twice, and the checked .op alone took 18.8 s at tt, 9.4 s of it reading the netlist, with four runs side by side on an otherwise idle machine. The supply bench's fast power-up now starts at steps of 20 us and took the 5 us retry in 17 of its 45 runs. The next means are the device count of the second half of step 11, one deck that solves the checked .op before its transients, which saves a netlist read a run, and fewer jobs side by side if memory bandwidth, not cores, sets the time.

@@ -33,6 +33,7 @@ xsense sense VSS VSS res_start
 xtail VDD start_tail VSS res_start_tail
 xcompare a sense start_load start_out start_tail VDD pair_p_start
 xstart_load start_load start_out VSS VSS mirror_n_1to1
+xstart_filter start_out VSS mim_2p
 xinject gate start_out VSS VSS driver_n
 .ends csa_bias_open
 

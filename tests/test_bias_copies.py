@@ -199,6 +199,11 @@ def loop_differences(bias, loop):
 # 1 us, which costs a fiftieth of the bench's 20 ns
 OP_ONLY = ("step_limit=1u",)
 
+# the start-up copies end dead, low or normal, states that hold still, so
+# their power-ups run with steps of 100 ns, a fifth of the bench's cost;
+# such steps still show the swing of the leg without its 2 pF (doc/bias.rst)
+STEADY_ENDS = ("step_limit=100n",)
+
 
 class ResistorTemperature(unittest.TestCase):
     """The k(T) of the bench against a second simulation with every res_xhigh_po body shortened by k(125 C)."""
@@ -264,7 +269,7 @@ class StartupCopies(unittest.TestCase):
     # stepping finds none, the bench voids the run, which fails the row too
     def test_without_leg(self):
         copy = edited(self.bias, drop={"xinject"})
-        for corner, figures in simulate(configure("without_leg", bias=copy)).items():
+        for corner, figures in simulate(configure("without_leg", bias=copy), at=STEADY_ENDS).items():
             self.assert_fails_row(figures, corner)
             if figures is not None:
                 self.assertLess(abs(figures["iref_end_ua"]), DEAD_UA, corner)
@@ -275,14 +280,14 @@ class StartupCopies(unittest.TestCase):
     # stepping finds no .op of this copy at some corners, and the bench then
     # voids the run
     def test_release_on_current(self):
-        for corner, figures in simulate(configure("release_on_current", bias=self.release_copy(1))).items():
+        for corner, figures in simulate(configure("release_on_current", bias=self.release_copy(1)), at=STEADY_ENDS).items():
             if figures is not None:
                 self.assert_normal(figures, corner)
 
     # three in series let xinject go at a third of that current, with the
     # pnps still off, and the ramp ends in the low-current state
     def test_release_at_third(self):
-        figures = simulate(configure("release_at_third", bias=self.release_copy(3)), ["tt"])["tt"]
+        figures = simulate(configure("release_at_third", bias=self.release_copy(3)), ["tt"], at=STEADY_ENDS)["tt"]
         self.assert_fails_row(figures, "tt")
         if figures is not None:
             self.assertLess(figures["iref_end_ua"] / figures["k_t"], self.normal[0] / 2)
@@ -294,10 +299,10 @@ class StartupCopies(unittest.TestCase):
         deck = self.deck.replace(".control", ".option rshunt=1e10\n\n.control", 1)
         self.assertNotEqual(deck, self.deck)
         copy = edited(self.bias, drop={"xinject"})
-        figures = simulate(configure("shunted_without_leg", bias=copy, deck=deck), ["tt"])["tt"]
+        figures = simulate(configure("shunted_without_leg", bias=copy, deck=deck), ["tt"], at=STEADY_ENDS)["tt"]
         self.assertLess(abs(figures["iref_ua"]), DEAD_UA)
         self.assertLess(abs(figures["iref_end_ua"]), DEAD_UA)
-        figures = simulate(configure("shunted", deck=deck), ["tt"])["tt"]
+        figures = simulate(configure("shunted", deck=deck), ["tt"], at=STEADY_ENDS)["tt"]
         low, high = self.normal
         self.assertTrue(low <= figures["iref_tc_ua"] <= high, figures["iref_tc_ua"])
         self.assert_normal(figures, "tt")
@@ -315,7 +320,7 @@ class NodesetCopy(unittest.TestCase):
         if nodeset == deck:
             raise AssertionError("bench/bias.sp has no .control")
         copy = edited((ROOT / "blocks/csa/bias.spice").read_text(), drop={"xinject"})
-        cls.figures = simulate(configure("nodeset_without_leg", bias=copy, deck=nodeset), ["tt"])["tt"]
+        cls.figures = simulate(configure("nodeset_without_leg", bias=copy, deck=nodeset), ["tt"], at=OP_ONLY)["tt"]
 
     # a nodeset alone does not hold the .op in that state: ngspice leaves it
     # for the normal state, by gmin or source stepping

@@ -29,11 +29,16 @@ xsinks feed FOLLOW REPLICA IBCOPY SOURCE CASP VSS VSS mirror_n_legs
 
 * start-up: a two-leaf copy of the branch current into a string of 0.92 R1
 * per leaf pair reads above a only once the pnp carries more than about 8 %
-* of its branch; until then the comparator pulls the gate line down
+* of its branch; until then the comparator pulls the gate line down. The
+* 2 pF on the comparator's output slow the leg, so that it holds the branch
+* current under that threshold until the amplifier takes over; without
+* them the leg swung the current threefold and back at a period of 0.6 us,
+* and the amplifier never did
 xsense sense VSS VSS res_start
 xtail VDD start_tail VSS res_start_tail
 xcompare a sense start_load start_out start_tail VDD pair_p_start
 xstart_load start_load start_out VSS VSS mirror_n_1to1
+xstart_filter start_out VSS mim_2p
 xinject gate start_out VSS VSS driver_n
 
 .ends csa_bias
