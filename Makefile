@@ -13,13 +13,14 @@ JOBS ?= 8
 UNIT_JOBS ?= 4
 HEAVY_JOBS ?= 2
 UNIT_TESTS = $(sort $(patsubst tests/%.py,%,$(wildcard tests/test_*.py)))
-HEAVY_TESTS = test_csa_copies test_csa_loops test_csa_sat test_noise_shares
+# longest first, so that the two heavy slots end close together
+HEAVY_TESTS = test_csa_loops test_noise_shares test_csa_copies test_csa_sat
 LIGHT_TESTS = $(filter-out $(HEAVY_TESTS),$(UNIT_TESTS))
 
 LEAVES = $(wildcard leaf/*.mag)
 SOURCES = $(wildcard lib/*.tcl) blocks/csa/pad.tcl
 
-.PHONY: all test unit rings signoff clean $(UNIT_TESTS)
+.PHONY: all test unit unit-light unit-heavy rings signoff signoff-run clean $(UNIT_TESTS)
 
 all: build/lib/.done
 
@@ -29,10 +30,19 @@ build/lib/.done: $(LEAVES) $(SOURCES)
 	@grep -q "^gontile: built" build.log || (tail -20 build.log; echo "make: the generator stopped early"; exit 1)
 	touch $@
 
+# the light tests, the rings and the primitives' sign-off run beside the
+# heavy tests, whose two slots take longest; their output follows the
+# heavy tests' own
 test: all
-	$(MAKE) unit
-	$(MAKE) rings
-	$(MAKE) signoff
+	@status=0; \
+	( $(MAKE) --no-print-directory unit-light && $(MAKE) --no-print-directory rings && \
+	  $(MAKE) --no-print-directory signoff-run CONFIGS=primitives ) > build/early.log 2>&1 & early=$$!; \
+	$(MAKE) --no-print-directory unit-heavy || status=1; \
+	wait $$early || status=1; \
+	cat build/early.log; \
+	$(MAKE) --no-print-directory signoff-run CONFIGS=csa_pad || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # every ring instance that make built, with the cell in its hole
 rings: all
@@ -45,10 +55,16 @@ rings: all
 
 unit: all
 	@status=0; \
-	$(MAKE) --no-print-directory -k -j $(UNIT_JOBS) --output-sync=target $(LIGHT_TESTS) & light=$$!; \
-	$(MAKE) --no-print-directory -k -j $(HEAVY_JOBS) --output-sync=target $(HEAVY_TESTS) || status=1; \
+	$(MAKE) --no-print-directory unit-light & light=$$!; \
+	$(MAKE) --no-print-directory unit-heavy || status=1; \
 	wait $$light || status=1; \
 	exit $$status
+
+unit-light: all
+	@$(MAKE) --no-print-directory -k -j $(UNIT_JOBS) --output-sync=target $(LIGHT_TESTS)
+
+unit-heavy: all
+	@$(MAKE) --no-print-directory -k -j $(HEAVY_JOBS) --output-sync=target $(HEAVY_TESTS)
 
 $(UNIT_TESTS): all
 	@start=$$(date +%s); \
@@ -56,12 +72,14 @@ $(UNIT_TESTS): all
 	echo "$@: $$(($$(date +%s) - start)) s"; \
 	exit $$status
 
-signoff:
+signoff: signoff-run
+	@echo "signoff/pending:"; cat signoff/pending
+
+signoff-run:
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run -j $(JOBS) signoff/$$config.toml || status=1; \
 	done; \
-	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 clean:

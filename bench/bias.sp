@@ -41,9 +41,9 @@ xrs rs_a rs_b 0 res_50k
 vrs_sense rs_b 0 0
 
 * the set supply, and the end of the transient: 190 us after the ramp,
-* or after the dip's return. The step limit is 20 ns; a study of the 1 ms
-* ramp or the dip may set step_limit, as long as it keeps ten steps to the
-* 0.6 us period
+* or after the dip's return. The step limit is 20 ns. Studies of the 1 ms
+* ramp and the dip set it to 100 and 50 ns, which still showed the 0.6 us
+* swing of the start-up leg without its 2 pF
 .param step_limit = 20n
 .csparam vdd_set = 'vdd'
 .csparam t_limit = 'step_limit'

@@ -162,4 +162,4 @@ The reference current follows the sheet resistance of res_xhigh_po: +17.3 % at l
 Bench time
 ----------
 
-A run of the bias bench took 60 s on average and 77 s at most in ``signoff sim signoff/csa_pad.toml bias -j 4`` (five corners and 40 samples, four runs side by side with four runs of the supply bench beside them), against the plan's 10 s. Nearly all of it is the transient, about 10,000 steps of 20 ns at two Newton iterations each. With steps of at most 5 us a run took about 4.9 s.
+A run of the bias bench took 59 s on average and 71 s at most in ``signoff run signoff/csa_pad.toml`` during the run of .ci/run on a clean clone of b87aa14, eight runs side by side, against the plan's 10 s. Nearly all of it is the transient, about 10,000 steps of 20 ns at two Newton iterations each. With steps of at most 5 us a run took about 4.9 s.

@@ -388,7 +388,7 @@ By estimate from the samples, with each mirror's sigma falling as the square roo
 Faults
 ~~~~~~
 
-Three planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy. feedback_doubled and divider_missized were caught in the run of .ci/run on a clean clone of 5774d56, with the figures below. The figures of startup_filter_removed are those of the bias bench on a checkout whose csa_bias lacks xstart_filter, as the patch leaves it (``signoff sim signoff/csa_pad.toml bias --schematic --samples 0``).
+Three planted faults in signoff/csa_pad.toml must each make a row fail, and ``signoff run signoff/csa_pad.toml`` applies each patch of tests/faults/ to a copy of the project and runs that row alone on the copy. All three were caught in the run of .ci/run on a clean clone of b87aa14, with the figures below.
 
 .. csv-table::
    :header-rows: 1
@@ -396,7 +396,7 @@ Three planted faults in signoff/csa_pad.toml must each make a row fail, and ``si
    "Fault", "Patch", "Must fail", "Figures on the copy"
    "feedback_doubled", "Cf built of mim_2p, eight MiM units, in blocks/csa/csa.spice", "spec:gain/schematic", "gain_mv_fc 0.5015 to 0.5023 over the five corners, against at least 0.9"
    "divider_missized", "mirror_n_20to1 built 5:1 in lib/instances.tcl, rebuilt by ``make``", "spec:decay/schematic", "tau_us 6.24 to 6.66 us over the five corners, against at least 10 us"
-   "startup_filter_removed", "csa_bias without the 2 pF on its start-up comparator's output, in blocks/csa/bias.spice", "spec:bias_startup/schematic", "startup_error_pct 184.9 % at tt, 142.3 % at ss_cold, 68.7 % at ss_hot, 211.7 % at ff_cold and 0.026 % at ff_hot, against at most 1 %"
+   "startup_filter_removed", "csa_bias without the 2 pF on its start-up comparator's output, in blocks/csa/bias.spice", "spec:bias_startup/schematic", "startup_error_pct 0.026 to 211.7 % over the five corners, above 1 % at four, against at most 1 %"
 
 mirror_n_20to1 is both MO's divider and the last stage of the compensation leg, so divider_missized leaves the quiescent currents at IN matched and only the signal current four times too large. Once csa is laid out, the same entries judge the layout items gain and decay.
 
@@ -453,17 +453,17 @@ Two more runs end badly. ss_cold sample 6 had not finished its 10 us ramp when s
 Bench time
 ----------
 
-The times below are those of each run in ``signoff run signoff/csa_pad.toml`` during the run of .ci/run on a clean clone of 5774d56, eight runs side by side, from the start of each run's folder to the end of its log, beside the run at 95ea9f4 (transients with a .ic of every node) and the run before the shared quiescent point. The budgets are the plan's for a run on the extracted CSA.
+The times below are those of each run in ``signoff run signoff/csa_pad.toml`` during the run of .ci/run on a clean clone of b87aa14, eight runs side by side, from the start of each run's folder to the end of its log, beside the run at 5774d56. The budgets are the plan's for a run on the extracted CSA.
 
 .. csv-table::
    :header-rows: 1
 
-   "Bench", "Runs", "Mean (s)", "Greatest (s)", "Mean at 95ea9f4 (s)", "Mean before (s)", "Budget (s)"
-   "supply", "45", "137", "234", "128", "109", "60"
-   "decay", "45", "172", "309", "176", "100", "45"
-   "bias", "45", "4", "6", "4", "4", "10"
-   "noise", "5", "351", "401", "255", "195", "120"
-   "pulse", "5", "133", "160", "109", "85", "30"
-   "linearity", "5", "483", "518", "660", "434", "90"
+   "Bench", "Runs", "Mean (s)", "Greatest (s)", "Mean at 5774d56 (s)", "Budget (s)"
+   "supply", "45", "102", "228", "137", "60"
+   "decay", "45", "133", "230", "172", "45"
+   "bias", "45", "59", "71", "4", "10"
+   "noise", "5", "233", "316", "351", "120"
+   "pulse", "5", "126", "199", "133", "30"
+   "linearity", "5", "430", "524", "483", "90"
 
-The bias bench's runs have since grown to about 69 s, with the steps of 20 ns that its start-up needs (doc/bias.rst, Bench time), and the fault startup_filter_removed adds five of them. The spec group took 2433 s and the faults 502 s, and .ci/run took 62.0 minutes, over its 60. Every bench on the whole CSA misses its budget, and the shared quiescent point made every run but the bias bench's dearer than before it (row C25 of the design review). Each run now reads the netlist three times (power-up, checked .op, deck) where it read it twice, and the checked .op alone took 18.8 s at tt, 9.4 s of it reading the netlist, with four runs side by side on an otherwise idle machine. The supply bench's fast power-up now starts at steps of 20 us and took the 5 us retry in 17 of its 45 runs. The next means are the device count of the second half of step 11, one deck that solves the checked .op before its transients, which saves a netlist read a run, and fewer jobs side by side if memory bandwidth, not cores, sets the time.
+The spec group took 2179 s, the faults 670 s, and .ci/run 3625 s, just over its 60 minutes. The bias bench's runs grew fifteenfold with the steps of 20 ns that its start-up needs (doc/bias.rst, Bench time), and the fault startup_filter_removed adds five of them, but the runs on the whole CSA became cheaper. The bias runs hold about 270 MB against about 2.9 GB for a run on the CSA, and while they run fewer CSA runs share the memory bandwidth, which may be the reason; it was not measured apart. Every bench on the whole CSA still misses its budget. The heavy test modules now start longest first, and the rings and the primitives' run go beside them (README).

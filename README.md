@@ -23,7 +23,7 @@ The build needs Magic, netgen, ngspice, KLayout, tclsh, Python 3 with KLayout's 
 
 `make` builds every leaf check view and every primitive of lib/instances.tcl into build/lib/.
 
-`make test` builds, runs the unit and calibration tests (`make unit`), checks every ring instance with rules/guard_ring.py (`make rings`), then runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. Every row of csa_bias and csa stands in signoff/csa_pad.toml. Until a cell is laid out, `signoff run` judges its rows on the schematic as the items ROW/schematic (spec:ib_rs_mc/schematic, for example), and the layout items wait on signoff/pending. The csa_pad run also plants the faults feedback_doubled, divider_missized and startup_filter_removed of tests/faults/ in a copy of the project, and each must make its row fail. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make test` builds, runs the unit and calibration tests (`make unit`), checks every ring instance with rules/guard_ring.py (`make rings`), runs `signoff run` on every configuration (primitives and csa_pad), and prints signoff/pending last. The rings and the primitives' run go beside the four heavy test modules, and their output follows those modules' own. Every row of csa_bias and csa stands in signoff/csa_pad.toml. Until a cell is laid out, `signoff run` judges its rows on the schematic as the items ROW/schematic (spec:ib_rs_mc/schematic, for example), and the layout items wait on signoff/pending. The csa_pad run also plants the faults feedback_doubled, divider_missized and startup_filter_removed of tests/faults/ in a copy of the project, and each must make its row fail. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 `make unit` runs the test modules side by side, `UNIT_JOBS` (4) at a time, keeps each module's output together and ends it with the module's time in seconds. The four modules that run several simulations of the whole CSA at once, of 2.2 to 3.2 GB each, go `HEAVY_JOBS` (2) at a time beside the others: test_csa_copies and test_csa_sat three, test_csa_loops and test_noise_shares two.
 
