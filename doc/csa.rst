@@ -430,7 +430,7 @@ The rows of csa stand in signoff/csa_pad.toml: the locked idd, enc, noise_slope,
 Area
 ----
 
-The LEF boxes of the instances add up to 96,202 um2 before placement, routing and rings (``python3 study/area.py``): csa's own 75,070 um2 and csa_bias's 21,133 um2. The four gate filters take 31,868 um2 of it, 18,235 um2 in their thirteen res_3m strings and 13,633 um2 in their five MOS capacitors, against 8,131 um2 for the two filters of 3 MOhm before the noise budget was closed. The four divider mirrors take 23,396 um2, the MiM arrays of csa_bias and Cf 14,472 um2 and M1 6,736 um2. The stretch row area asks for 50,000 um2, so it can be met only with the MiM arrays on met3 and met4 over other devices, the divider units drawn from W 4 L 4 leaves and denser filter strings and capacitors; otherwise it is printed as unmet.
+The LEF boxes of the instances add up to 104,885 um2 before placement, routing and rings (``python3 study/area.py`` at 6673a3f): csa's own 80,858 um2 and csa_bias's 24,027 um2, of which 2,894 um2 are the MiM array on the start-up comparator. The four gate filters take 31,868 um2 of it, 18,235 um2 in their thirteen res_3m strings and 13,633 um2 in their five MOS capacitors, against 8,131 um2 for the two filters of 3 MOhm before the noise budget was closed. The four divider mirrors take 23,396 um2, the MiM arrays of csa_bias and Cf 17,366 um2 and M1 6,736 um2. The stretch row area asks for 50,000 um2, so it can be met only with the MiM arrays on met3 and met4 over other devices, the divider units drawn from W 4 L 4 leaves and denser filter strings and capacitors; otherwise it is printed as unmet.
 
 Power-up at other ramp times
 ----------------------------
